@@ -1,0 +1,46 @@
+# cacao-drive
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := sp core tran startup p1db
+
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+.PHONY: setup tools typical test pytest signoff lock clean
+
+# Python packages the measurements import
+setup: tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Simulator and sign-off come with the machine, so only check them
+tools:
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+# Typical-corner characterisation of the schematic
+typical: setup
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/cacao_drive.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+	$(PYTHON) -m cacao.table build/signoff
+
+# Unit tests, then every sign-off configuration
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+* Driver core neutralization ratio
+.include circuit/passives.spice
+
+* supply and bias stand-ins
+* The bias is held at its tt value at every corner. The ratio moves by under
+* 0.3 % between 2.5 and 7 mA, so tracking the current is not needed here.
+vsupply vdd 0 {vdd}
+vgate_bias gate_bias 0 0.843
+vcascode vcas 0 1.208
+
+* core with its transformer into 50 ohm
+xcore gate_p gate_n drain_p drain_n vcas 0 driver_core
+xtransformer drain_p drain_n vdd out 0 transformer
+rload out 0 50
+
+* gate bias feeds
+rbias_p gate_bias gate_p 4k
+rbias_n gate_bias gate_n 4k
+
+* balun output impedance, AC grounded
+rsource_p gate_p block_p 60
+cblock_p block_p 0 100p
+rsource_n gate_n block_n 60
+cblock_n block_n 0 100p
+
+* test currents into the internal nodes
+iinject_p 0 xcore.x_p dc 0 ac 1m
+iinject_n 0 xcore.x_n dc 0 ac 0
+
+.control
+set num_threads=1
+
+* inject into x_p
+ac lin 1 2.44g 2.44g
+let x_p_first = v(xcore.x_p)
+let x_n_first = v(xcore.x_n)
+let gate_p_first = v(gate_p)
+let gate_n_first = v(gate_n)
+
+* inject into x_n
+alter iinject_p acmag=0
+alter iinject_n acmag=1m
+ac lin 1 2.44g 2.44g
+let x_p_second = v(xcore.x_p)
+let x_n_second = v(xcore.x_n)
+let gate_p_second = v(gate_p)
+let gate_n_second = v(gate_n)
+
+* solve each side for Cn_eff/Cgd_eff
+* A gate reaches its own x only through Cgd_eff and the far x only through
+* Cn_eff, and its other branches go to AC ground. Two injections then give the
+* ratio without knowing the admittance of the gate itself.
+let ratio_p = real((ac1.x_p_first*gate_p_second - x_p_second*ac1.gate_p_first)/(x_n_second*ac1.gate_p_first - ac1.x_n_first*gate_p_second))
+let ratio_n = real((ac1.x_n_first*gate_n_second - x_n_second*ac1.gate_n_first)/(x_p_second*ac1.gate_n_first - ac1.x_p_first*gate_n_second))
+
+* report the side farther from 0.75
+* Either Cn can be wrong on its own, so one figure must cover both sides.
+let cn_ratio = ratio_p
+if abs(ratio_n - 0.75) > abs(ratio_p - 0.75)
+  let cn_ratio = ratio_n
+end
+print cn_ratio
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements for the cacao-drive sign-off benches."""

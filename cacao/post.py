@@ -1,0 +1,274 @@
+# Post-processing of the sign-off benches
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .compression import (compression_point, largest_up_to_output, small_signal_gain,
+                          sorted_levels, value_at_output)
+from .errors import MeasurementError
+from .records import read_wrdata
+from .settling import settle_time, window_average
+from .tone import cycle_average, cycle_peak, dbm50, dbv, harmonics, largest_line, power_dbm
+
+DEFAULTS = {
+    "TONE_HZ": 2.44e9,
+    "PIN_DBM": -20.0,
+    "LOAD_OHM": 50.0,
+    "CYCLES": 8,
+    "PD_FALL_NS": 100.0,
+}
+
+FLAGS = ("stable_pass", "det_rising")
+OUTPUT_POINT_DBM = 3.0
+LEVEL_COLUMNS = ("v(rf_out)", "pin_dbm", "isupply", "vsupply", "vdet", "vdet_ref", "vds3", "vgd3")
+
+
+class Figures:
+    """Figures of one bench, and the reasons for any that could not be measured."""
+
+    def __init__(self):
+        self.values = {}
+        self.problems = []
+
+    def add(self, name, value):
+        self.values[name] = float(value)
+
+    def fail(self, name, reason):
+        self.problems.append(f"{name} not measured: {reason}")
+
+
+def note(message):
+    print(f"post: {message}", file=sys.stderr)
+
+
+def settings():
+    """Drive and timing settings, from CACAO_* environment variables where set."""
+    values = {}
+    for name, default in DEFAULTS.items():
+        text = os.environ.get("CACAO_" + name, "").strip()
+        if not text:
+            values[name] = default
+            continue
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasurementError(f"{name}={text!r} is not a number")
+        if not np.isfinite(values[name]):
+            raise MeasurementError(f"{name}={text!r} is not finite")
+    for name in ("TONE_HZ", "LOAD_OHM"):
+        if values[name] <= 0:
+            raise MeasurementError(f"{name}={values[name]:g} must be positive")
+    if values["CYCLES"] < 1 or int(values["CYCLES"]) != values["CYCLES"]:
+        raise MeasurementError(f"CYCLES={values['CYCLES']:g} is not a positive whole number")
+    values["CYCLES"] = int(values["CYCLES"])
+    return values
+
+
+def db20(value):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(abs(value))
+
+
+def post_sp(folder, drive):
+    # Import scikit-rf here because it is slow to load and only this bench needs it.
+    from .stability import mu, mu_prime, rollett_k
+    from .touchstone import grid_index, read_s2p
+
+    figures = Figures()
+    path = folder / "sp.s2p"
+    network = read_s2p(path)
+    frequency, s = network.f, network.s
+    note(f"sp: {path} has {len(frequency)} points, {frequency[0] / 1e9:.4g} to {frequency[-1] / 1e9:.4g} GHz")
+
+    # read the carrier figures
+    center = grid_index(frequency, 2.44e9)
+    gain_db = db20(s[center, 1, 0])
+    figures.add("gain_db", gain_db)
+    figures.add("s12_db", db20(s[center, 0, 1]))
+    band = slice(grid_index(frequency, 2.40e9), grid_index(frequency, 2.48e9) + 1)
+    figures.add("s11_band_db", np.max(db20(s[band, 0, 0])))
+    figures.add("s22_db", db20(s[center, 1, 1]))
+
+    # find the least stability factors
+    sweep = slice(grid_index(frequency, 0.1e9), grid_index(frequency, 10e9) + 1)
+    mu_values = mu(s[sweep])
+    mu_min = np.min(mu_values)
+    worst = frequency[sweep][np.argmin(mu_values)]
+    note(f"sp: least mu {mu_min:.4f} at {worst / 1e9:.4g} GHz")
+    figures.add("mu_min", mu_min)
+    figures.add("mu_prime_min", np.min(mu_prime(s[sweep])))
+    figures.add("stable_pass", 1 if mu_min >= 1 and gain_db >= 9 else 0)
+    figures.add("k_min", np.min(rollett_k(s[sweep])))
+    return figures
+
+
+def post_tran(folder, drive):
+    figures = Figures()
+    path = folder / "tran.txt"
+    record = read_wrdata(path, required=["v(rf_out)"])
+    tone, cycles = drive["TONE_HZ"], drive["CYCLES"]
+    note(f"tran: {path}, {tone / 1e9:.4g} GHz at {drive['PIN_DBM']:g} dBm, last {cycles} cycles")
+
+    amplitudes = harmonics(record["time"], record["v(rf_out)"], tone, cycles, order=3)
+    pout_dbm = power_dbm(amplitudes[1], drive["LOAD_OHM"])
+    figures.add("pout_dbm", pout_dbm)
+    figures.add("gain_db", pout_dbm - drive["PIN_DBM"])
+    figures.add("hd2_dbc", db20(amplitudes[2] / amplitudes[1]))
+    figures.add("hd3_dbc", db20(amplitudes[3] / amplitudes[1]))
+    return figures
+
+
+def level_files(folder):
+    """The p1db_N.txt files, in order of N, which must run from 0 without a gap."""
+    found = {}
+    for path in folder.glob("p1db_*.txt"):
+        match = re.fullmatch(r"p1db_(\d+)\.txt", path.name)
+        if match:
+            found[int(match.group(1))] = path
+    if not found:
+        raise MeasurementError(f"{folder}: no p1db_N.txt files")
+    gaps = sorted(set(range(max(found) + 1)) - set(found))
+    if gaps:
+        raise MeasurementError(f"{folder}: p1db_{gaps[0]}.txt is missing")
+    return [found[index] for index in sorted(found)]
+
+
+def measure_level(path, drive):
+    """Figures of one drive level over its settled cycles."""
+    record = read_wrdata(path, required=LEVEL_COLUMNS)
+    time = record["time"]
+    tone, cycles = drive["TONE_HZ"], drive["CYCLES"]
+
+    pin = record["pin_dbm"]
+    if np.ptp(pin) > 1e-6:
+        raise MeasurementError(f"{path}: pin_dbm is not constant")
+    fundamental = harmonics(time, record["v(rf_out)"], tone, cycles, order=1)[1]
+    supply = record["isupply"] * record["vsupply"]
+    detector = record["vdet"] - record["vdet_ref"]
+    return {
+        "pin_dbm": float(pin[0]),
+        "pout_dbm": power_dbm(fundamental, drive["LOAD_OHM"]),
+        "pdc_mw": 1e3 * cycle_average(time, supply, tone, cycles),
+        "det_mv": 1e3 * cycle_average(time, detector, tone, cycles),
+        "vds3_v": cycle_peak(time, record["vds3"], tone, cycles),
+        "vgd3_v": cycle_peak(time, record["vgd3"], tone, cycles),
+    }
+
+
+def post_p1db(folder, drive):
+    figures = Figures()
+    paths = level_files(folder)
+    note(f"p1db: {len(paths)} drive levels in {folder}")
+
+    # measure every level
+    levels = []
+    for path in paths:
+        level = measure_level(path, drive)
+        levels.append(level)
+        note(f"p1db: {path.name} pin {level['pin_dbm']:.3f} dBm, pout {level['pout_dbm']:.3f} dBm, "
+             f"pdc {level['pdc_mw']:.3f} mW, det {level['det_mv']:.3f} mV")
+    pin, (pout, pdc, det, vds3, vgd3) = sorted_levels(
+        *[[level[key] for level in levels]
+          for key in ("pin_dbm", "pout_dbm", "pdc_mw", "det_mv", "vds3_v", "vgd3_v")])
+
+    # find the compression point
+    figures.add("gain_ss_db", small_signal_gain(pin, pout))
+    try:
+        point = compression_point(pin, pout)
+        figures.add("op1db_dbm", point.output_dbm)
+        figures.add("ip1db_dbm", point.input_dbm)
+    except MeasurementError as error:
+        figures.fail("op1db_dbm and ip1db_dbm", error)
+
+    # find the supply power up to 3 dBm
+    try:
+        figures.add("pdc_mw", largest_up_to_output(pin, pout, pdc, OUTPUT_POINT_DBM))
+    except MeasurementError as error:
+        note(f"p1db: {error}, so pdc_mw is the largest over all levels")
+        figures.add("pdc_mw", np.max(pdc))
+
+    # read efficiency and detector at 3 dBm
+    pae = 100 * (10 ** (pout / 10) - 10 ** (pin / 10)) / pdc
+    for name, column in (("pae_pct", pae), ("det_3dbm_mv", det)):
+        try:
+            figures.add(name, value_at_output(pin, pout, column, OUTPUT_POINT_DBM))
+        except MeasurementError as error:
+            figures.fail(name, error)
+
+    # check cascode stress and detector slope
+    figures.add("vds3_peak_v", np.max(vds3))
+    figures.add("vgd3_peak_v", np.max(vgd3))
+    figures.add("det_rising", 1 if np.all(np.diff(det) > 0) else 0)
+    return figures
+
+
+def post_startup(folder, drive):
+    figures = Figures()
+    path = folder / "startup.txt"
+    record = read_wrdata(path, required=["v(rf_out)", "vcm", "isupply"])
+    time, current = record["time"], record["isupply"]
+    edge = drive["PD_FALL_NS"] * 1e-9
+    note(f"startup: {path}, pd falls at {edge * 1e9:g} ns, record ends at {time[-1] * 1e9:.4g} ns")
+
+    # average the power-down current
+    figures.add("pd_current_ua", 1e6 * window_average(time, current, edge - 20e-9, edge))
+
+    # time the supply settling
+    settling = settle_time(time, current, edge, 100e-9)
+    if not settling.settled:
+        note(f"startup: supply current never settles within 2 % of {settling.final * 1e3:.4g} mA, "
+             "so settle_ns is the record length past the edge")
+    figures.add("settle_ns", settling.time * 1e9)
+
+    # measure quiet output and common mode
+    start = time[-1] - 400e-9
+    if start < edge:
+        raise MeasurementError(f"{path}: the last 400 ns start before the pd edge")
+    frequency, peak = largest_line(time, record["v(rf_out)"], start, time[-1])
+    note(f"startup: largest output line at {frequency / 1e6:.4g} MHz")
+    figures.add("quiet_dbm", dbm50(peak))
+    frequency, peak = largest_line(time, record["vcm"], start, time[-1])
+    note(f"startup: largest common-mode line at {frequency / 1e6:.4g} MHz")
+    figures.add("cm_dbv", dbv(peak))
+    return figures
+
+
+BENCHES = {"sp": post_sp, "tran": post_tran, "p1db": post_p1db, "startup": post_startup}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        note(f"usage: python3 -m cacao.post {{{','.join(BENCHES)}}}")
+        return 2
+    bench = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR", "").strip()
+    if not folder:
+        note("SIGNOFF_DIR is not set")
+        return 2
+
+    try:
+        figures = BENCHES[bench](Path(folder), settings())
+    except MeasurementError as error:
+        note(f"{bench}: {error}")
+        return 1
+
+    # hold back figures that are not finite
+    for name, value in figures.values.items():
+        if not np.isfinite(value):
+            figures.fail(name, f"value is {value}")
+        elif name in FLAGS:
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {value:.6g}")
+    for problem in figures.problems:
+        note(f"{bench}: {problem}")
+    return 1 if figures.problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+# Tone and spectrum measurements
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .errors import MeasurementError
+
+SAMPLES_PER_CYCLE = 128
+MIN_POINTS_PER_CYCLE = 8
+MAX_SPECTRUM_POINTS = 2 ** 20
+
+
+def settled_window(time, frequency, cycles):
+    """Start and stop of the last whole cycles of the record."""
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasurementError(f"cycle count {cycles} is not a positive whole number")
+    stop = time[-1]
+    start = stop - cycles / frequency
+    if start < time[0]:
+        raise MeasurementError(
+            f"record of {(time[-1] - time[0]) * 1e9:.4g} ns is shorter than "
+            f"{cycles} cycles at {frequency / 1e9:.4g} GHz")
+    return start, stop
+
+
+def resample(time, values, start, stop, count):
+    """Values on count uniform points from start, spaced (stop - start) / count.
+
+    The ngspice time points are not uniform, so a cubic spline through the
+    points around the window is evaluated on the new grid.
+    """
+    grid = start + (stop - start) * np.arange(count) / count
+    first = max(int(np.searchsorted(time, start)) - 3, 0)
+    last = min(int(np.searchsorted(time, stop)) + 3, len(time))
+    spline = CubicSpline(time[first:last], values[first:last])
+    return grid, spline(grid)
+
+
+def settled_samples(time, values, frequency, cycles):
+    """Uniform samples over the last whole cycles, SAMPLES_PER_CYCLE per cycle."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    start, stop = settled_window(time, frequency, cycles)
+
+    # refuse a record too coarse to carry the harmonics
+    points = np.count_nonzero((time >= start) & (time <= stop))
+    if points < MIN_POINTS_PER_CYCLE * cycles:
+        raise MeasurementError(
+            f"only {points} time points in the last {cycles} cycles, "
+            f"{MIN_POINTS_PER_CYCLE * cycles} needed")
+    return resample(time, values, start, stop, int(cycles) * SAMPLES_PER_CYCLE)
+
+
+def harmonics(time, values, frequency, cycles=8, order=3):
+    """Complex peak amplitudes of DC (index 0) and harmonics 1 to order.
+
+    Only the last whole cycles are used. The phase is referred to time zero,
+    so values(t) = Re(sum of X[h] exp(j 2 pi h f t)).
+    """
+    grid, samples = settled_samples(time, values, frequency, cycles)
+    amplitudes = np.empty(order + 1, dtype=complex)
+    amplitudes[0] = samples.mean()
+    for h in range(1, order + 1):
+        amplitudes[h] = 2 * np.mean(samples * np.exp(-2j * np.pi * h * frequency * grid))
+    return amplitudes
+
+
+def cycle_average(time, values, frequency, cycles=8):
+    """Average over the last whole cycles."""
+    return float(settled_samples(time, values, frequency, cycles)[1].mean())
+
+
+def cycle_peak(time, values, frequency, cycles=8):
+    """Largest magnitude over the last whole cycles."""
+    return float(np.max(abs(settled_samples(time, values, frequency, cycles)[1])))
+
+
+def power_dbm(peak_volts, resistance=50.0):
+    """Power of a tone of complex peak amplitude peak_volts into resistance, in dBm."""
+    watts = abs(peak_volts) ** 2 / (2 * resistance)
+    with np.errstate(divide="ignore"):
+        return float(10 * np.log10(watts / 1e-3))
+
+
+def dbm50(peak_volts):
+    """Tone power into 50 ohm, in dBm."""
+    return power_dbm(peak_volts, 50.0)
+
+
+def dbv(peak_volts):
+    """Tone RMS voltage in dB relative to 1 V RMS."""
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(abs(peak_volts) / np.sqrt(2)))
+
+
+def largest_line(time, values, start, stop):
+    """Frequency (Hz) and peak amplitude of the largest spectral line, DC excluded.
+
+    The window is resampled at the median ngspice step and Hann weighted.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(
+            f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the record "
+            f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise MeasurementError(f"only {np.count_nonzero(inside)} time points in the spectrum window")
+
+    # resample and weight
+    step = np.median(np.diff(time[inside]))
+    count = int(min(np.ceil((stop - start) / step), MAX_SPECTRUM_POINTS))
+    grid, samples = resample(time, values, start, stop, count)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.fft.rfft((samples - samples.mean()) * window)
+    peaks = 2 * abs(spectrum) / window.sum()
+
+    # Skip bins 0 and 1 because they hold the Hann main lobe of DC.
+    line = 2 + int(np.argmax(peaks[2:]))
+    return line / (stop - start), float(peaks[line])

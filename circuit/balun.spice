@@ -1,0 +1,34 @@
+* Active balun
+
+.subckt balun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd vss
+
+* Block DC at the input
+xcin rf_in src sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about 13 ohm in series at 2.44 GHz
+
+* Common-gate half, in phase
+xmcg out_p vb_cg src vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92 $ 24 unit fingers of 2 um, gm+gmb+gds near 19 mS at 2.0 mA for a 52 ohm input
+
+* Common-source half, inverted
+xccs src g_cs sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF, passes 0.90 of the input to the gate
+xrcs vb_cs g_cs vss sky130_fd_pr__res_high_po w=0.5 l=1.8 $ 1.9 kohm, 3.2 ns with the gate node at tt
+xmcs out_n g_cs vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=48 ad=27.84 as=27.84 pd=219.84 ps=219.84 $ 48 unit fingers, twice the common-gate device to make up its gmb and the gate divider
+
+* Equal loads
+xrlp vdd out_p vss sky130_fd_pr__res_high_po w=10 l=2.7 $ 130 ohm sets A near 1.5, and 10 um carries 2 mA
+xrln vdd out_n vss sky130_fd_pr__res_high_po w=10 l=2.7 $ matches xrlp
+
+* Couple to the driver gates
+xcp out_p gate_p sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ 1.4 pF, passes 0.8 of the output into the driver gate
+xcn out_n gate_n sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ matches xcp
+xrgp vb_drv gate_p vss sky130_fd_pr__res_high_po w=0.5 l=2.0 $ 2.0 kohm, 3.7 ns with the gate node at tt
+xrgn vb_drv gate_n vss sky130_fd_pr__res_high_po w=0.5 l=2.0 $ matches xrgp
+
+* Load RF nets with wiring
+cwsrc src vss 10f $ wire estimate
+cwgcs g_cs vss 5f $ wire estimate
+cwop out_p vss 5f $ wire estimate
+cwon out_n vss 5f $ wire estimate
+cwgp gate_p vss 5f $ wire estimate
+cwgn gate_n vss 5f $ wire estimate
+
+.ends balun

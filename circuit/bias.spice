@@ -1,0 +1,57 @@
+* Replica bias generator
+
+.subckt bias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss
+
+* power-down inverter
+xmpinv pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast enough for a 200 ps pd edge
+xmninv pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet for a mid-rail trip point
+
+* reference diode and pfet mirror
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel, so the 1:1 copy below is exact
+xmcopy pmirror iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA into the pfet diode
+xmpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so every source below keeps 0.2 V of headroom
+
+* pfet sources
+xmpdrv vb_drv pmirror vdd vdd sky130_fd_pr__pfet_01v8 w={40*229/50} l=0.5 ad=53.1 as=53.1 pd=367 ps=367 $ 229 uA, one 10 um finger of M1 at 5.5 mA/24
+xmpcas vcas pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.5 ad=15.1 as=15.1 pd=105 ps=105 $ 65 uA puts the diode 0.35 V above M3 and charges the decap in about 100 ns
+xmpcg vb_cg pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.5 ad=15.7 as=15.7 pd=109 ps=109 $ 68 uA. A diode-connected finger sits at low Vds, so it needs less than 2 mA/24 to set 2 mA in the common-gate device
+xmpcs vb_cs pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=47.2 ps=47.2 $ 29 uA, trimmed the same way for 2 mA in the common-source device
+xmpdet vb_det pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ 7.5 uA, a quarter of one detector branch
+xmpsink vb_sink pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ 7.5 uA into one sink finger
+
+* driver replica, one finger of M1 under one finger of M3
+xmr1 xrep vb_drv vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of M1
+xmr3 vb_drv vcas xrep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of M3, so xrep tracks x
+
+* cascode gate
+xmcas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest device at the length of M3, so its threshold follows the process
+
+* balun replicas
+xmrcg vb_cg vb_cg srep_cg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the common-gate device
+xrrcg srep_cg vss vss sky130_fd_pr__res_high_po w=5 l=2.05 $ 196 ohm, 24 times the 8.2 ohm of the 16 nH input coil
+xmrcs vb_cs vb_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the common-source device
+
+* detector follower and sink replicas
+xmrdet vb_det vb_det srep_det vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the detector follower, at its current density
+xrrdet srep_det vss vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 40 kohm holds the replica source, and so vdet, near 0.3 V
+xmrsink vb_sink vb_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the detector sink, whose four fingers then carry 30 uA
+
+* power-down switches
+xmsref iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes iref off the diode
+xmspm pmirror pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shuts every pfet source
+xmsdrv vb_drv pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ driver gates to vss
+xmscas vcas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascodes off
+xmscg vb_cg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ common-gate device off
+xmscs vb_cs pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ common-source device off
+xmsdet vb_det pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ followers off
+xmssink vb_sink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off
+
+* decoupling
+xcdrv vb_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, AC ground for the gate feeds
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 13 ohm at 2.44 GHz under the cascode gates
+xccg vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, AC ground for the common-gate gate
+xccs vb_cs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF behind the feed resistor
+xcdet vb_det vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF behind the feed resistors
+xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF against the bond wire
+
+.ends bias

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below
+was worked as a concrete failing case, then fixed in the plan. The last column names the bench
+or run that covers it. A run named here was made on the schematic at the typical corner unless
+the row says otherwise, and the results section of the README gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A Cn sized for a ratio of 0.85 at tt reaches 1.04 at ss with high capacitors, because the
+       MIM unit grows 18.8 % while Cgd falls 3.5 %. Mismatch cannot show it.
+     - serious
+     - Cn_eff/Cgd_eff set near 0.75 at tt from the kit's MIM expression for the drawn unit.
+     - spec:neutralization (core bench), every corner
+   * - R2
+     - Wiring from gate_p to x_n counted with Cgd instead of Cn moves the true ratio from 0.85
+       to 0.99 at tt and 1.19 at ss.
+     - serious
+     - Gate-to-opposite-node wiring is part of Cn_eff, gate-to-own-node wiring part of Cgd_eff.
+       The core bench measures the ratio from currents, so both land on the right side.
+     - spec:neutralization; later on the extracted core
+   * - R3
+     - A tenfold Cn cannot fail spec:mu, because the balun drives each gate from about 60 ohm.
+     - serious
+     - The planted fault neutralization_overshoot is aimed at spec:neutralization.
+     - fault neutralization_overshoot
+   * - R4
+     - A series-R coil model of Q = 10 puts 20 to 38 ohm in the common-gate source, which
+       halves its bias and unbalances the balun.
+     - serious
+     - DC-blocking MIM at rf_in, coils with wL/30 in series and 15wL in parallel, 2 mA in each
+       balun device, and the common-gate replica carries N times the coil resistance.
+     - tran bench prints the common-gate bias current; spec:op1db at ss
+   * - R5
+     - A model fitted to whole-circuit runs agrees with a held-out point of the same sweep
+       whatever its terms are, so spec:model_gain could not fail.
+     - serious
+     - The model takes its parameters from block benches and is compared with one
+       whole-circuit run.
+     - not built yet (model bench pending)
+   * - R6
+     - A common-mode oscillation of the pseudo-differential pair reaches neither rf_out nor mu.
+     - serious
+     - The startup bench measures the drain common mode after the pd edge.
+     - spec:quiet_cm (startup bench)
+   * - R7
+     - Halving the driver current may not fail spec:op1db if the devices compress square-law.
+     - serious
+     - The planted bias fault became cascode_bias, which leaves M1 in triode.
+     - fault cascode_bias
+   * - R8
+     - The Miller term had the wrong sign in the plan.
+     - minor
+     - Sign corrected in the plan.
+     - none needed (documentation)
+   * - R9
+     - An untuned secondary loses 1.7 dB instead of 1.2 dB.
+     - minor
+     - A shunt MIM at rf_out resonates the secondary.
+     - spec:gain (sp bench)
+   * - R10
+     - Supply power of the class-A pair grows with drive and passes 45 mW near compression.
+     - minor
+     - spec:supply_power is taken from idle up to the 3 dBm output point.
+     - spec:supply_power (p1db bench)
+   * - R11
+     - With x = 0.3 V, M1 reaches triode at the 3 dBm current peak at ss.
+     - minor
+     - x between 0.35 and 0.4 V.
+     - operating point in the driver datasheet table; spec:op1db at ss
+   * - R12
+     - The drain peaks near 2.6 V at ff_cold and 3 dBm, stressing M3.
+     - minor
+     - The p1db bench records the peak Vds and Vgd of M3.
+     - p1db bench figures vds3_peak_v and vgd3_peak_v
+   * - R13
+     - The primary drops about 50 mV of DC, so the drains idle below vdd.
+     - minor
+     - The headroom budget uses 0.89 V as the drain minimum.
+     - p1db bench (peak swing at ss)
+   * - R14
+     - A detector follower biased near threshold releases in microseconds.
+     - minor
+     - A sink of at least 10 uA that the follower carries at idle.
+     - detector design; the p1db bench reads vdet - vdet_ref per level
+   * - R15
+     - A 12 s library load for every run would break the CPU budget.
+     - minor
+     - None needed. signoff loads the kit once for a group of runs.
+     - whole signoff run time in CI
+   * - R16
+     - A transient that starts at the pd edge spends 60 to 230 ns charging the bias lines.
+     - minor
+     - tran and p1db start from the operating point with pd low.
+     - tran and p1db benches
+   * - R17
+     - The coupling divider to the driver gates was left out of the balun gain.
+     - minor
+     - The balun gain A includes the divider.
+     - spec:gain (sp bench)

@@ -1,0 +1,155 @@
+# Post entry point tests
+
+import filecmp
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cacao.post import main
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SETTINGS = ("CACAO_TONE_HZ", "CACAO_PIN_DBM", "CACAO_LOAD_OHM", "CACAO_CYCLES", "CACAO_PD_FALL_NS")
+
+EXPECTED = {
+    "sp": {
+        "gain_db": (12.0412, 1e-3),
+        "s12_db": (-40.0, 1e-3),
+        "s11_band_db": (-13.9794, 1e-3),
+        "s22_db": (-6.0206, 1e-3),
+        "mu_min": (5 / 3, 1e-4),
+        "mu_prime_min": (0.75 / 0.51, 1e-4),
+        "stable_pass": (1, 0),
+        "k_min": (5.72, 1e-3),
+    },
+    "tran": {
+        "pout_dbm": (-8.0, 0.01),
+        "gain_db": (12.0, 0.01),
+        "hd2_dbc": (-30.0, 0.05),
+        "hd3_dbc": (-45.0, 0.05),
+    },
+    "p1db": {
+        "gain_ss_db": (12.0, 0.01),
+        "op1db_dbm": (7.5, 0.01),
+        "ip1db_dbm": (-3.5, 0.01),
+        "pdc_mw": (22.2222, 0.01),
+        "pae_pct": (8.4905, 0.01),
+        "det_3dbm_mv": (21.1111, 0.01),
+        "vds3_peak_v": (1.6, 0.005),
+        "vgd3_peak_v": (0.9, 0.005),
+        "det_rising": (1, 0),
+    },
+    "startup": {
+        "pd_current_ua": (2.0, 1e-3),
+        "settle_ns": (156.44, 0.05),
+        "quiet_dbm": (-70.0, 0.05),
+        "cm_dbv": (-70.0, 0.05),
+    },
+}
+
+
+def parse(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def run_post(bench, folder):
+    """The post as the sign-off tool runs it, in a process of its own."""
+    environment = {name: value for name, value in os.environ.items() if name not in SETTINGS}
+    environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", "cacao.post", bench], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    return result.returncode, parse(result.stdout), result.stderr
+
+
+@pytest.fixture
+def run_inline(monkeypatch, capsys):
+    """The post called in this process, which is faster for the failure cases."""
+    def run(bench, folder, **settings):
+        for name in SETTINGS:
+            monkeypatch.delenv(name, raising=False)
+        for name, value in settings.items():
+            monkeypatch.setenv(name, value)
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+        # separate the test's progress lines from the figures
+        earlier = capsys.readouterr()
+        code = main([bench])
+        output = capsys.readouterr()
+        sys.stdout.write(earlier.out + output.out)
+        sys.stderr.write(earlier.err + output.err)
+        return code, parse(output.out), output.err
+    return run
+
+
+@pytest.mark.parametrize("bench", list(EXPECTED))
+def test_bench_figures(bench):
+    print(f"{bench}: running the post on tests/cases/{bench}")
+    code, figures, messages = run_post(bench, CASES / bench)
+    assert code == 0, f"{bench} post failed: {messages}"
+    assert list(figures) == list(EXPECTED[bench]), f"{bench} printed {list(figures)}"
+    for name, (value, tolerance) in EXPECTED[bench].items():
+        print(f"{bench}: {name} = {figures[name]:.6g}, expected {value:.6g}")
+        assert figures[name] == pytest.approx(value, abs=tolerance), f"{bench} {name}"
+
+
+@pytest.mark.parametrize("bench", list(EXPECTED))
+def test_missing_file(bench, tmp_path):
+    print(f"{bench}: an empty run folder must fail")
+    code, figures, messages = run_post(bench, tmp_path)
+    assert code != 0, f"{bench} post passed with no files"
+    assert not figures, f"{bench} printed {figures} with no files"
+
+
+def test_sp_missing_last_row(tmp_path, run_inline):
+    print("sp: a file that stops short of 10 GHz must fail")
+    lines = (CASES / "sp" / "sp.s2p").read_text().splitlines(keepends=True)
+    (tmp_path / "sp.s2p").write_text("".join(lines[:-1]))
+    code, figures, messages = run_inline("sp", tmp_path)
+    assert code != 0 and not figures, "sp post accepted a sweep ending at 9.98 GHz"
+    assert "10 GHz" in messages, messages
+
+
+def test_tran_too_short(run_inline):
+    print("tran: 20 cycles asked from a record of 12 must fail")
+    code, figures, messages = run_inline("tran", CASES / "tran", CACAO_CYCLES="20")
+    assert code != 0 and not figures, "tran post accepted a short record"
+    assert "shorter than 20 cycles" in messages, messages
+
+
+def test_p1db_below_output_point(tmp_path, run_inline):
+    print("p1db: two levels below 3 dBm output print no PAE and fail")
+    for index in (0, 1):
+        shutil.copy(CASES / "p1db" / f"p1db_{index}.txt", tmp_path)
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code != 0, "p1db post passed without a 3 dBm point"
+    for name in ("pae_pct", "det_3dbm_mv", "op1db_dbm", "ip1db_dbm"):
+        assert name not in figures, f"{name} printed without a 3 dBm point"
+    assert figures["pdc_mw"] == pytest.approx(20.0, abs=0.01), "pdc_mw over all levels"
+    assert "largest over all levels" in messages, messages
+
+
+def test_p1db_level_gap(tmp_path, run_inline):
+    print("p1db: a gap in the level files must fail")
+    for index in (0, 2):
+        shutil.copy(CASES / "p1db" / f"p1db_{index}.txt", tmp_path)
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code != 0 and not figures, "p1db post accepted a missing level"
+    assert "p1db_1.txt is missing" in messages, messages
+
+
+def test_cases_match_generator(tmp_path):
+    print("regenerating the synthetic records and comparing them with tests/cases")
+    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True,
+                   capture_output=True, timeout=60)
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
+    assert written, "generator wrote nothing"
+    for relative in written:
+        assert filecmp.cmp(tmp_path / relative, CASES / relative, shallow=False), f"{relative} differs"
