@@ -7,7 +7,7 @@ BENCHES := sp core tran startup p1db
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest signoff lock clean
+.PHONY: setup tools typical test pytest signoff plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -25,7 +25,9 @@ typical: setup
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/cacao_drive.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
-	$(PYTHON) -m cacao.table build/signoff
+	@for bench in $(BENCHES); do \
+	  echo; echo "== $$bench"; cat build/signoff/cacao_drive.sim.$$bench/spec/table.md; \
+	done
 
 # Unit tests, then every sign-off configuration
 test: setup pytest signoff
@@ -38,6 +40,10 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Datasheet plots from the last whole signoff run
+plots: setup
+	$(PYTHON) doc/plots.py
 
 lock:
 	signoff lock

@@ -19,7 +19,7 @@ xdut rf_in rf_out vdd 0 iref pd vdet vdet_ref cacao_drive
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rf_out) i(vsupply) @r.xdut.xcoil.rseries[i]
+save v(rf_out) i(vsupply) @r.xdut.xcoil.rseries[i] v(xdut.xcore.x_p) v(xdut.vcas)
 tran 2p 43.5n 0 2p
 
 * supply and common-gate currents over the settled cycles
@@ -31,6 +31,10 @@ meas tran cg_avg avg icg from=35n to=43.5n
 let supply_ma = supply_avg*1000
 let cg_bias_ma = cg_avg*1000
 print supply_ma cg_bias_ma
+
+* cascode operating point
+meas tran x_v avg v(xdut.xcore.x_p) from=35n to=43.5n
+meas tran vcas_v avg v(xdut.vcas) from=35n to=43.5n
 wrdata tran.txt v(rf_out) isupply
 .endc
 .end

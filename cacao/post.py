@@ -188,18 +188,18 @@ def post_p1db(folder, drive):
     try:
         figures.add("pdc_mw", largest_up_to_output(pin, pout, pdc, OUTPUT_POINT_DBM))
     except MeasurementError as error:
-        note(f"p1db: {error}, so pdc_mw is the largest over all levels")
-        figures.add("pdc_mw", np.max(pdc))
+        figures.fail("pdc_mw", error)
 
-    # read efficiency and detector at 3 dBm
+    # read efficiency, detector and cascode stress at 3 dBm
     pae = 100 * (10 ** (pout / 10) - 10 ** (pin / 10)) / pdc
-    for name, column in (("pae_pct", pae), ("det_3dbm_mv", det)):
+    at_output_point = (("pae_pct", pae), ("det_3dbm_mv", det), ("vds3_3dbm_v", vds3), ("vgd3_3dbm_v", vgd3))
+    for name, column in at_output_point:
         try:
             figures.add(name, value_at_output(pin, pout, column, OUTPUT_POINT_DBM))
         except MeasurementError as error:
             figures.fail(name, error)
 
-    # check cascode stress and detector slope
+    # check peak cascode stress and detector slope
     figures.add("vds3_peak_v", np.max(vds3))
     figures.add("vgd3_peak_v", np.max(vgd3))
     figures.add("det_rising", 1 if np.all(np.diff(det) > 0) else 0)
@@ -230,12 +230,25 @@ def post_startup(folder, drive):
         raise MeasurementError(f"{path}: the last 400 ns start before the pd edge")
     frequency, peak = largest_line(time, record["v(rf_out)"], start, time[-1])
     note(f"startup: largest output line at {frequency / 1e6:.4g} MHz")
-    figures.add("quiet_dbm", dbm50(peak))
+    figures.add("quiet_dbm", dbm50(resolved(peak, "output")))
     frequency, peak = largest_line(time, record["vcm"], start, time[-1])
     note(f"startup: largest common-mode line at {frequency / 1e6:.4g} MHz")
-    figures.add("cm_dbv", dbv(peak))
+    figures.add("cm_dbv", dbv(resolved(peak, "common mode")))
     return figures
 
+
+def resolved(peak, what):
+    """A spectral line, raised to the floor where the record holds no signal at all."""
+    # A settled record can be constant to the last digit, which would give -inf.
+    # The floor lies six decades under ngspice's vntol of 1 uV, so it only ever
+    # stands for "nothing resolved" and can never reach a limit.
+    if peak < QUIET_FLOOR_V:
+        note(f"startup: {what} line of {peak:.3g} V is below the {QUIET_FLOOR_V:g} V floor")
+        return QUIET_FLOOR_V
+    return peak
+
+
+QUIET_FLOOR_V = 1e-12
 
 BENCHES = {"sp": post_sp, "tran": post_tran, "p1db": post_p1db, "startup": post_startup}
 

@@ -39,6 +39,8 @@ EXPECTED = {
         "pdc_mw": (22.2222, 0.01),
         "pae_pct": (8.4905, 0.01),
         "det_3dbm_mv": (21.1111, 0.01),
+        "vds3_3dbm_v": (1.3245, 0.002),
+        "vgd3_3dbm_v": (0.6245, 0.002),
         "vds3_peak_v": (1.6, 0.005),
         "vgd3_peak_v": (0.9, 0.005),
         "det_rising": (1, 0),
@@ -125,15 +127,14 @@ def test_tran_too_short(run_inline):
 
 
 def test_p1db_below_output_point(tmp_path, run_inline):
-    print("p1db: two levels below 3 dBm output print no PAE and fail")
+    print("p1db: two levels below 3 dBm output print no figure at 3 dBm and fail")
     for index in (0, 1):
         shutil.copy(CASES / "p1db" / f"p1db_{index}.txt", tmp_path)
     code, figures, messages = run_inline("p1db", tmp_path)
     assert code != 0, "p1db post passed without a 3 dBm point"
-    for name in ("pae_pct", "det_3dbm_mv", "op1db_dbm", "ip1db_dbm"):
+    for name in ("pdc_mw", "pae_pct", "det_3dbm_mv", "vds3_3dbm_v", "op1db_dbm", "ip1db_dbm"):
         assert name not in figures, f"{name} printed without a 3 dBm point"
-    assert figures["pdc_mw"] == pytest.approx(20.0, abs=0.01), "pdc_mw over all levels"
-    assert "largest over all levels" in messages, messages
+    assert "pdc_mw not measured" in messages, messages
 
 
 def test_p1db_level_gap(tmp_path, run_inline):
@@ -153,3 +154,21 @@ def test_cases_match_generator(tmp_path):
     assert written, "generator wrote nothing"
     for relative in written:
         assert filecmp.cmp(tmp_path / relative, CASES / relative, shallow=False), f"{relative} differs"
+
+
+def test_startup_constant_record(tmp_path, run_inline):
+    print("startup: outputs that are constant after the edge read the 1 pV floor")
+    lines = (CASES / "startup" / "startup.txt").read_text().splitlines(keepends=True)
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        time = float(row[0])
+        if time > 100e-9:
+            row[names.index("v(rf_out)")] = "0.0"
+            row[names.index("vcm")] = "1.5"
+    (tmp_path / "startup.txt").write_text(lines[0] + "".join(" ".join(row) + "\n" for row in rows))
+    code, figures, messages = run_inline("startup", tmp_path)
+    assert code == 0, messages
+    assert figures["quiet_dbm"] == pytest.approx(-230.0, abs=0.01), figures
+    assert figures["cm_dbv"] == pytest.approx(-243.01, abs=0.01), figures
+    assert "floor" in messages, messages

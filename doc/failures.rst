@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and its fix. Figures
+come from the schematic.
+
+Cascode gate voltage did not follow M3
+--------------------------------------
+
+The first vcas diode (W = 2 um, L = 0.5 um at 40 uA) sat at 0.91 V at tt, far below the 1.21 V
+that puts x at 0.375 V. A longer diode (W = 1 um, L = 1.2 um) reached 1.24 V at tt but fell to
+1.20 V at ss_cold, where M3 needs 1.30 V, because its high overdrive gives it the opposite
+temperature drift of M3. The diode is now the narrowest device at the length of M3 (W = 0.42 um,
+L = 0.15 um) at 65 uA, so its threshold follows the process. Its overdrive still drifts more than
+that of M3 with temperature, so x reads 0.36 V at tt, 0.35 V at ss_cold, 0.45 V at ss_hot and
+0.30 V at ff_cold, from bias operating points against the vcas that the driver needs at each
+corner. The 0.35 to 0.40 V window of the headroom budget therefore holds at tt and ss_cold only.
+This is open, and no row of the specification misses because of it in the runs so far.
+
+Detector reference at the wrong level
+-------------------------------------
+
+The first vb_det replica stacked a follower copy on a diode-connected sink copy. That put vdet
+near 0.78 V instead of 0.3 V, and left the pfet source only 30 mV at ss_cold and 1.62 V. The
+follower copy now sits on a 40 kohm res_high_po, which holds its source near 0.3 V, and the sink
+gate comes from its own diode.
+
+Balun devices ran hot from their replicas
+-----------------------------------------
+
+Diode-connected replica fingers at 2 mA/24 and 2 mA/48 set 2.34 mA in the common-gate device at
+tt, because a replica finger runs at Vds = Vgs while the balun devices sit near vdd. The replica
+currents are trimmed to 68 uA and 29 uA, which give 0.889 V and 0.797 V, the gate voltages that
+set 2.0 mA in each balun device at tt.
+
+Coupling divider smaller than budgeted
+--------------------------------------
+
+With a 1 pF coupling MIM the balun passed only 0.73 of its output to each driver gate, because a
+gate of M1 with its neutralizing capacitor loads about 0.36 pF, not 0.2 pF. The coupling MIMs are
+now 1.4 pF and the gate feeds 2 kohm, which keeps the feed time constant under 5 ns.
+
+Balun halves out of balance
+---------------------------
+
+With a 28-finger common-gate device the common-source side was 0.26 dB short even at 56 fingers,
+because its gain grows slowly with width. The common-gate device is now 24 fingers (52 ohm input)
+and the common-source device 48 fingers, which balance within 0.2 dB at every corner.
+
+Detector sink in triode
+-----------------------
+
+The first sink (W = 4 um, L = 1 um) needed 0.92 V on its gate and had 0.27 V of Vdsat against
+0.3 V across it. It is now four 4 um fingers (W = 16 um), with Vdsat near 0.12 V at 30 uA.
+
+Neutralization ratio read low
+-----------------------------
+
+A single injection into x_p, reading the gate current per volt on x_p, gave a ratio of 0.655
+against 0.742 at tt, because x_n also moves through the transformer. The core bench now injects
+into x_p and into x_n in two AC runs and solves both for the two capacitances. It reports the side
+farther from 0.75, because a ratio read from gate_p alone missed a fault on Cn2.
+
+Transformer primary detuned
+---------------------------
+
+The first primary MIM (w = l = 7 um) left the drain load at 358 - j61 ohm at tt. The MIM is now
+6.2 um square and the primary 23.7 nH, which give 350 + j1 ohm.
+
+Bench slips caught by the measurements
+--------------------------------------
+
+The p1db bench first wrote the detector columns as v(vdet) and v(vdet_ref), and the post refused
+the record because it names its columns vdet and vdet_ref. The tran bench first printed the
+supply current in amperes under a milliampere name. Both benches were mended.

@@ -28,14 +28,14 @@ Every waveform record is written by ngspice `wrdata` with `set wr_singlescale` a
 | --- | --- | --- | --- |
 | sp | `sp.s2p` | S-parameters, port 1 = rf_in, port 2 = rf_out, 50 ohm | `gain_db`, `s12_db`, `s11_band_db`, `s22_db`, `mu_min`, `mu_prime_min`, `stable_pass`, `k_min` |
 | tran | `tran.txt` | `time`, `v(rf_out)` | `pout_dbm`, `gain_db`, `hd2_dbc`, `hd3_dbc` |
-| p1db | `p1db_0.txt`, `p1db_1.txt`, ... | `time`, `v(rf_out)`, `pin_dbm`, `isupply`, `vsupply`, `vdet`, `vdet_ref`, `vds3`, `vgd3` | `gain_ss_db`, `op1db_dbm`, `ip1db_dbm`, `pdc_mw`, `pae_pct`, `det_3dbm_mv`, `vds3_peak_v`, `vgd3_peak_v`, `det_rising` |
+| p1db | `p1db_0.txt`, `p1db_1.txt`, ... | `time`, `v(rf_out)`, `pin_dbm`, `isupply`, `vsupply`, `vdet`, `vdet_ref`, `vds3`, `vgd3` | `gain_ss_db`, `op1db_dbm`, `ip1db_dbm`, `pdc_mw`, `pae_pct`, `det_3dbm_mv`, `vds3_3dbm_v`, `vgd3_3dbm_v`, `vds3_peak_v`, `vgd3_peak_v`, `det_rising` |
 | startup | `startup.txt` | `time`, `v(rf_out)`, `vcm`, `isupply` | `pd_current_ua`, `settle_ns`, `quiet_dbm`, `cm_dbv` |
 
 The sp sweep must run from 0.1 to 10 GHz with 2.40, 2.44 and 2.48 GHz on its grid. The carrier figures are read at 2.44 GHz, `s11_band_db` is the worst over 2.40 to 2.48 GHz and the stability factors are the least over the whole sweep. `stable_pass` is 1 when `mu_min` is at least 1 and `gain_db` is at least 9 dB.
 
 Tone figures use exactly the last `CACAO_CYCLES` periods of the record. The ngspice time points are resampled onto a uniform grid by a cubic spline, and the harmonics are taken by a DFT over those whole periods. Power into the load is |V|^2 / (2R) with V the peak amplitude.
 
-In p1db, the small-signal gain is that of the lowest level, and the 1 dB point is interpolated linearly between the two levels that bracket it. `pdc_mw` is the largest supply power from the lowest level up to 3 dBm output, and `pae_pct` and `det_3dbm_mv` are interpolated at 3 dBm output. When no level reaches 3 dBm, `pdc_mw` is the largest over all levels, and `pae_pct` and `det_3dbm_mv` are left out. The cascode peaks are the largest magnitude over the settled cycles of every level.
+In p1db, the small-signal gain is that of the lowest level, and the 1 dB point is interpolated linearly between the two levels that bracket it. `pdc_mw` is the largest supply power from the lowest level up to 3 dBm output, and `pae_pct`, `det_3dbm_mv`, `vds3_3dbm_v` and `vgd3_3dbm_v` are interpolated at 3 dBm output. When no level reaches 3 dBm, these five figures are left out and the post exits non-zero. The cascode peaks are the largest magnitude over the settled cycles of every level.
 
 In startup, `pd_current_ua` is the average supply current over the 20 ns before the pd edge. `settle_ns` runs from the edge until the supply current stays within 2 % of its average over the last 100 ns of the record. A current that never settles gives the record length past the edge. `quiet_dbm` (into 50 ohm) and `cm_dbv` (RMS) are the largest spectral lines over the last 400 ns with a Hann window, DC excluded. That window must start after the edge.
 
