@@ -7,11 +7,11 @@ BENCHES := sp core tran startup p1db
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest signoff plots lock clean
+.PHONY: setup tools typical test pytest signoff worth plots lock clean
 
 # Python packages the measurements import
 setup: tools
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Simulator and sign-off come with the machine, so only check them
 tools:
@@ -39,6 +39,12 @@ signoff:
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	done
+
+# Gain, S12 and input capacitance with and without Cn, every corner
+worth: setup
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  signoff sim signoff/cacao_drive.toml worth --corner $$corner --samples 0 | head -1 || exit 1; \
 	done
 
 # Datasheet plots from the last whole signoff run

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below
 was worked as a concrete failing case, then fixed in the plan. The last column names the bench
-or run that covers it. A run named here was made on the schematic at the typical corner unless
-the row says otherwise, and the results section of the README gives its figures.
+or run that covers it. Unless a row says otherwise, that run is ``signoff run
+signoff/cacao_drive.toml`` on the schematic at all four corners, and the README and the datasheet
+give its figures.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +40,8 @@ the row says otherwise, and the results section of the README gives its figures.
      - serious
      - DC-blocking MIM at rf_in, coils with wL/30 in series and 15wL in parallel, 2 mA in each
        balun device, and the common-gate replica carries N times the coil resistance.
-     - tran bench prints the common-gate bias current; spec:op1db at ss
+     - tran bench prints the common-gate bias current (1.83 to 2.16 mA over the corners);
+       spec:op1db at ss (6.7 dBm at ss_hot)
    * - R5
      - A model fitted to whole-circuit runs agrees with a held-out point of the same sweep
        whatever its terms are, so spec:model_gain could not fail.
@@ -51,7 +53,8 @@ the row says otherwise, and the results section of the README gives its figures.
      - A common-mode oscillation of the pseudo-differential pair reaches neither rf_out nor mu.
      - serious
      - The startup bench measures the drain common mode after the pd edge.
-     - spec:quiet_cm (startup bench)
+     - spec:quiet_cm (startup bench). The common-mode loop-gain run at ss_cold and ff_cold
+       is not made yet.
    * - R7
      - Halving the driver current may not fail spec:op1db if the devices compress square-law.
      - serious
@@ -76,12 +79,14 @@ the row says otherwise, and the results section of the README gives its figures.
      - With x = 0.3 V, M1 reaches triode at the 3 dBm current peak at ss.
      - minor
      - x between 0.35 and 0.4 V.
-     - operating point in the driver datasheet table; spec:op1db at ss
+     - tran bench prints x. It reads 0.36 V at tt and ss_cold but 0.44 V at ss_hot and 0.30 V
+       at ff_cold, so the window is open (see the design failures). spec:op1db holds at ss
    * - R12
      - The drain peaks near 2.6 V at ff_cold and 3 dBm, stressing M3.
      - minor
      - The p1db bench records the peak Vds and Vgd of M3.
-     - p1db bench figures vds3_peak_v and vgd3_peak_v
+     - p1db bench figures vds3_3dbm_v and vds3_peak_v. Vds of M3 peaks at 2.20 V at ff_cold and
+       3 dBm, above the 1.8 V rating, and the datasheet states it
    * - R13
      - The primary drops about 50 mV of DC, so the drains idle below vdd.
      - minor
@@ -107,3 +112,40 @@ the row says otherwise, and the results section of the README gives its figures.
      - minor
      - The balun gain A includes the divider.
      - spec:gain (sp bench)
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Gain, S12 and output power are held only on the schematic. Wiring in the drawn core that
+       couples the drains to the gates could leave S12 at -28 dB or P1dB at 2.5 dBm with every
+       row passing.
+     - serious
+     - Once driver_core is drawn, the sp and p1db benches run on the whole circuit with the
+       extracted core, and gain, s12 and op1db are held there at their corners.
+     - not built yet, listed in signoff/pending (extracted_rows)
+   * - S2
+     - No row shows that pd turns anything off. A bias generator whose pd switches miss the
+       balun lines, or a pd pin left open, passes every row.
+     - serious
+     - The startup bench measures the settled supply current before the pd edge, and the
+       project row pd_off holds it to at most 10 uA at every corner.
+     - pd_off (startup bench): at most 2.3 nA over the corners
+   * - S3
+     - The detector can be dead or reversed while every row passes, because no row reads it.
+     - serious
+     - The p1db bench records vdet - vdet_ref at every drive level. The project rows
+       detector_level (at least 50 mV at 3 dBm output) and detector_rising hold it at every
+       corner.
+     - detector_level and detector_rising (p1db bench): 123 to 146 mV, rising at every corner
