@@ -64,3 +64,14 @@ def read_wrdata(path, required=()):
     if keep.sum() < 2:
         raise MeasurementError(f"{path}: record spans no time")
     return {name: data[keep, column] for column, name in enumerate(names)}
+
+
+def window_record(time, values, start, stop):
+    """Time and values as arrays, refusing a window that is not inside the record."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(
+            f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the record "
+            f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    return time, values

@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .errors import MeasurementError
+from .records import window_record
 
 
 class Settling(NamedTuple):
@@ -15,12 +16,7 @@ class Settling(NamedTuple):
 
 def window_average(time, values, start, stop):
     """Time average from start to stop, trapezoidal over the ngspice points."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError(
-            f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the record "
-            f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    time, values = window_record(time, values, start, stop)
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, values)

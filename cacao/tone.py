@@ -4,6 +4,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .errors import MeasurementError
+from .records import window_record
 
 SAMPLES_PER_CYCLE = 128
 MIN_POINTS_PER_CYCLE = 8
@@ -98,12 +99,7 @@ def largest_line(time, values, start, stop):
 
     The window is resampled at the median ngspice step and Hann weighted.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError(
-            f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the record "
-            f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    time, values = window_record(time, values, start, stop)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 16:
         raise MeasurementError(f"only {np.count_nonzero(inside)} time points in the spectrum window")

@@ -47,7 +47,7 @@ xmsdet vb_det pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmssink vb_sink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off
 
 * decoupling
-xcdrv vb_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, AC ground for the gate feeds
+xcdrv vb_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, AC ground for the gate feeds
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 13 ohm at 2.44 GHz under the cascode gates
 xccg vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, AC ground for the common-gate gate
 xccs vb_cs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF behind the feed resistor
