@@ -73,3 +73,13 @@ Bench slips caught by the measurements
 The p1db bench first wrote the detector columns as v(vdet) and v(vdet_ref), and the post refused
 the record because it names its columns vdet and vdet_ref. The tran bench first printed the
 supply current in amperes under a milliampere name. Both benches were mended.
+
+Quiet rows not measured on a settled record
+-------------------------------------------
+
+On the first whole sign-off run the startup post refused its record at tt, because the drain
+common mode was constant to the last digit over the last 400 ns and its largest spectral line
+came out as minus infinity in dBV. The post now raises a line below 1 pV to that floor and says
+so on stderr. The floor lies six decades under ngspice's voltage tolerance, so it can only ever
+stand for "no resolved signal". The pd-high supply current (0.57 nA at tt) also looked like a
+figure in the wrong unit to the sign-off tool, and the startup bench now declares it as printed.
