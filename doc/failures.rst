@@ -12,10 +12,10 @@ that puts x at 0.375 V. A longer diode (W = 1 um, L = 1.2 um) reached 1.24 V at 
 1.20 V at ss_cold, where M3 needs 1.30 V, because its high overdrive gives it the opposite
 temperature drift of M3. The diode is now the narrowest device at the length of M3 (W = 0.42 um,
 L = 0.15 um) at 65 uA, so its threshold follows the process. Its overdrive still drifts more than
-that of M3 with temperature, so x reads 0.36 V at tt, 0.35 V at ss_cold, 0.45 V at ss_hot and
-0.30 V at ff_cold, from bias operating points against the vcas that the driver needs at each
-corner. The 0.35 to 0.40 V window of the headroom budget therefore holds at tt and ss_cold only.
-This is open, and no row of the specification misses because of it in the runs so far.
+that of M3 with temperature. The tran bench of the sign-off run reads x at 0.36 V at tt and
+ss_cold, 0.44 V at ss_hot and 0.30 V at ff_cold, so the 0.35 to 0.40 V window of the headroom
+budget holds at tt and ss_cold only. This is open, and no row of the specification misses
+because of it in the runs so far.
 
 Detector reference at the wrong level
 -------------------------------------
