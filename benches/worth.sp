@@ -40,6 +40,8 @@ let cin_with_cn_ff = 1e15*imag(-i(vdrive_p)/v(core_gate_p))/(2*pi*2.44e9)
 print cin_with_cn_ff
 
 * measure with the capacitors near zero
+* The alter lines name the devices of the schematic. An extracted driver_core
+* renames them, so this bench must be changed when the core is drawn.
 alter c.xdut.xcore.xcn1.c1 = 1e-18
 alter c.xdut.xcore.xcn2.c1 = 1e-18
 alter c.xcore.xcn1.c1 = 1e-18

@@ -72,7 +72,9 @@ Bench slips caught by the measurements
 
 The p1db bench first wrote the detector columns as v(vdet) and v(vdet_ref), and the post refused
 the record because it names its columns vdet and vdet_ref. The tran bench first printed the
-supply current in amperes under a milliampere name. Both benches were mended.
+supply current in amperes under a milliampere name. The first worth bench indexed the scalar
+S-parameter vectors of a one-point sweep and printed vectors of an earlier plot, and ngspice voided
+the run. All three benches were mended.
 
 Quiet rows not measured on a settled record
 -------------------------------------------

@@ -46,7 +46,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs every bench at the typical corner and prints the results table |
+| `make typical` | installs the Python packages, runs the five sign-off benches (sp, core, tran, startup, p1db) at the typical corner and prints the results table |
 | `make test` | installs the Python packages, runs the unit tests (pytest), then `signoff run` on each configuration in signoff/ |
 
 CI runs `.ci/run`, which calls `make test` and prints signoff/pending. A whole `signoff run` takes about three minutes on 8 cores. After it, `make plots` draws doc/sparameters.png and doc/compression.png from its run folders.
