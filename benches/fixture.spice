@@ -1,9 +1,25 @@
-* Bench supply and reference
+* Bench supply, reference and package
 
 * supply through its bond wire
 vsupply supply 0 {vdd}
 lsupply supply supply_wire 1n
 rsupply supply_wire vdd 0.2
+
+* package coupling and RF ground wires, overridden by the crossing runs
+.param package_k=0.3 package_lrf=0.5n
+
+* ground returns
+* Each return is written from its die pad towards the bench ground, so that
+* current leaving the die flows the same way in neighbouring wires and the
+* coupling between them is positive.
+lvss vss vss_wire 0.2n
+rvss vss_wire 0 0.05
+lvss_in vss_in vss_in_wire {package_lrf}
+rvss_in vss_in_wire 0 0.1
+lvss_out vss_out vss_out_wire {package_lrf}
+rvss_out vss_out_wire 0 0.1
+kvss_in lvss lvss_in {package_k}
+kvss_out lvss lvss_out {package_k}
 
 * reference current with the pin's parasitics
 iiref 0 iref dc 50u

@@ -12,7 +12,7 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 rload rf_out 0 50
-xdut rf_in rf_out vdd 0 iref pd det det_ref cacao_drive
+xdut rf_in rf_out vdd vss vss_in vss_out iref pd det det_ref cacao_drive
 
 .control
 set num_threads=1
@@ -22,8 +22,11 @@ save v(rf_out) v(vdd) i(vsupply) v(det) v(det_ref) v(xdut.drain_p) v(xdut.xcore.
 let index = 0
 
 * step the available input power
+* Each level starts from a fresh operating point, because on the package's
+* coupled ground wires a second tran in one session starts from a wrong one.
 foreach level -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4
   let amplitude = sqrt(8*50*1e-3*10^($level/10))
+  reset
   alter @vsig[sin] = [ 0 $&amplitude 2.44g ]
   tran 2p 33.5n 0 2p
 

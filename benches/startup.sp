@@ -10,7 +10,7 @@ rpd pd_drive pd 1k
 * no drive, both ports terminated
 rsource rf_in 0 50
 rload rf_out 0 50
-xdut rf_in rf_out vdd 0 iref pd vdet vdet_ref cacao_drive
+xdut rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref cacao_drive
 
 .control
 set num_threads=1

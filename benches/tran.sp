@@ -13,7 +13,7 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 rload rf_out 0 50
-xdut rf_in rf_out vdd 0 iref pd vdet vdet_ref cacao_drive
+xdut rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref cacao_drive
 
 .control
 set num_threads=1

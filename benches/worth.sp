@@ -10,7 +10,7 @@ rpd pd_drive pd 1k
 * whole circuit between 50 ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
-xdut rf_in rf_out vdd 0 iref pd vdet vdet_ref cacao_drive
+xdut rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref cacao_drive
 .csparam Rbase=50
 
 * core alone, gates driven differentially

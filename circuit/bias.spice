@@ -1,6 +1,6 @@
 * Replica bias generator
 
-.subckt bias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss
+.subckt bias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss vss_in
 
 * power-down inverter
 xmpinv pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast enough for a 200 ps pd edge
@@ -47,10 +47,12 @@ xmsdet vb_det pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmssink vb_sink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off
 
 * decoupling
+* The balun's bias lines return to vss_in, the ground of the devices they hold,
+* so that no RF current of the balun flows in the core's return.
 xcdrv vb_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, AC ground for the gate feeds
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 13 ohm at 2.44 GHz under the cascode gates
-xccg vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, AC ground for the common-gate gate
-xccs vb_cs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF behind the feed resistor
+xccg vb_cg vss_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, AC ground for the common-gate gate
+xccs vb_cs vss_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF behind the feed resistor
 xcdet vb_det vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF behind the feed resistors
 xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF against the bond wire
 

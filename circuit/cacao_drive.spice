@@ -1,15 +1,15 @@
 * cacao-drive top level
-.subckt cacao_drive rf_in rf_out vdd vss iref pd vdet vdet_ref
+.subckt cacao_drive rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref
 
 * input stage and its shunt coil
-xbalun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd vss balun
-xcoil src vss coil l=16n
+xbalun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
+xcoil src vss_in coil l=16n
 
 * neutralized cascode pair and output transformer
 xcore gate_p gate_n drain_p drain_n vcas vss driver_core
-xtransformer drain_p drain_n vdd rf_out vss transformer
+xtransformer drain_p drain_n vdd rf_out vss_out transformer
 
 * bias and level readback
-xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss bias
+xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss vss_in bias
 xdetector rf_out vdet vdet_ref vb_det vb_sink vdd vss detector
 .ends cacao_drive
