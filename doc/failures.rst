@@ -85,3 +85,51 @@ came out as minus infinity in dBV. The post now raises a line below 1 pV to that
 so on stderr. The floor lies six decades under ngspice's voltage tolerance, so it can only ever
 stand for "no resolved signal". The pd-high supply current (0.57 nA at tt) also looked like a
 figure in the wrong unit to the sign-off tool, and the startup bench now declares it as printed.
+
+One ground for the whole IP
+---------------------------
+
+The first circuit returned the input coil, the balun, the core and the output secondary through
+one vss. On the package that ground is a shared impedance in the input and output loops, which
+closes a feedback path around the whole gain. The sp bench was run (``signoff sim`` at each
+corner, schematic) on a copy of this revision whose three grounds were joined on the die and
+bonded through one wire of 0.2 nH or 0.5 nH:
+
+.. list-table::
+   :header-rows: 1
+
+   * - One ground wire
+     - S12 at 2.44 GHz (dB)
+     - Least mu, 0.1 to 10 GHz
+     - Least K
+   * - 0.2 nH, 0.05 ohm
+     - -32.4 to -35.8
+     - 0.68 (ff_cold) to 0.97 (ss_hot)
+     - 0.17 to 0.64
+   * - 0.5 nH, 0.05 ohm
+     - -28.1 to -31.6
+     - -0.36 (ff_cold) to 0.64 (ss_hot)
+     - negative at every corner
+
+No corner is unconditionally stable. The IP now has three ground pins (vss for the core, the
+bias and the detector, vss_in for the input coil and the balun, vss_out for the secondary and its
+MIM), and every bench places them on the package model of the datasheet.
+
+Balun bias decoupled to the core's ground
+-----------------------------------------
+
+With the grounds split but the decoupling MIMs of vb_cg and vb_cs still returned to vss, the core's
+ground bounce reached the balun between gate and source. The same sp runs gave S12 of -38.0 to
+-41.0 dB and a least mu of 1.02 to 1.03 with the package's k = 0.3, and with k = 0.5 mu fell to
+0.92 at ss_cold and 0.79 at ff_cold (least K 0.64). Both MIMs now return to vss_in, the ground of
+the devices whose gates they hold. With k = 0.5 the least mu is then 1.032 to 1.037 and S12 is
+-48 to -52 dB at the four corners, and the project row mu_coupled holds that case.
+
+Second transient from a wrong operating point
+---------------------------------------------
+
+On the package the p1db bench hung at its second drive level. The second ``tran`` of the
+session started from an operating point with the detector output at -68 V and the pfet mirror at
+0.25 V, and ngspice crawled through it with tiny steps. The coupled ground wires are the only new
+elements. The bench now runs ``reset`` before each level, so that every level starts from a fresh
+operating point, and a two-level trial then gave the same operating point at both levels.
