@@ -1,0 +1,16 @@
+* cacao-drive top level with the driver gate lines opened
+* Written by make from circuit/cacao_drive.spice. Do not edit.
+.subckt cacao_drive_opened rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref gate_p gate_n core_gate_p core_gate_n
+
+* input stage and its shunt coil
+xbalun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
+xcoil src vss_in coil l=16n
+
+* neutralized cascode pair and output transformer
+xcore core_gate_p core_gate_n drain_p drain_n vcas vss driver_core
+xtransformer drain_p drain_n vdd rf_out vss_out transformer
+
+* bias and level readback
+xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss vss_in bias
+xdetector rf_out vdet vdet_ref vb_det vb_sink vdd vss detector
+.ends cacao_drive_opened
