@@ -1,0 +1,29 @@
+* One-pole loop with a loaded probe and a bridging capacitor
+
+* Each line is a transconductor from the core side back into the balun side,
+* with 1 kohm on both sides of the probe, so T = 5/(1 + jf/318.3 MHz).
+.subckt line balun core drain
+rbalun balun 0 1k
+cbalun balun 0 1p
+rcore core 0 1k
+gback balun 0 core 0 10m
+cbridge balun core 0.3p
+
+* Drain tank of -100 ohm, 5 nH and 1.2665 pF, resonant at 2.0 GHz
+rtank drain 0 -100
+ltank drain 0 5n
+ctank drain 0 1.2665p
+.ends line
+
+.subckt toy gate_p gate_n core_gate_p core_gate_n
+xline_p gate_p core_gate_p drain_p line
+xline_n gate_n core_gate_n drain_n line
+.ends toy
+
+xdut gate_p gate_n core_gate_p core_gate_n toy
+vprobe_p gate_p core_gate_p dc 0 ac 1
+vprobe_n gate_n core_gate_n dc 0 ac 1
+iprobe_p 0 gate_p dc 0 ac 0
+iprobe_n 0 gate_n dc 0 ac 0
+itest_p 0 xdut.drain_p dc 0 ac 0
+itest_n 0 xdut.drain_n dc 0 ac 0

@@ -1,0 +1,33 @@
+* Three-pole loop with positive feedback
+
+* The last stage is reversed, so T = -4/(1 + jf/159.15 MHz)^3.
+.subckt line balun core drain
+rcore core 0 1g
+gfirst first 0 core 0 1.5874m
+rfirst first 0 1k
+cfirst first 0 1p
+gsecond second 0 first 0 1.5874m
+rsecond second 0 1k
+csecond second 0 1p
+gback balun 0 second 0 -1.5874m
+rbalun balun 0 1k
+cbalun balun 0 1p
+
+* Drain tank of -100 ohm, 5 nH and 1.2665 pF, resonant at 2.0 GHz
+rtank drain 0 -100
+ltank drain 0 5n
+ctank drain 0 1.2665p
+.ends line
+
+.subckt toy gate_p gate_n core_gate_p core_gate_n
+xline_p gate_p core_gate_p drain_p line
+xline_n gate_n core_gate_n drain_n line
+.ends toy
+
+xdut gate_p gate_n core_gate_p core_gate_n toy
+vprobe_p gate_p core_gate_p dc 0 ac 1
+vprobe_n gate_n core_gate_n dc 0 ac 1
+iprobe_p 0 gate_p dc 0 ac 0
+iprobe_n 0 gate_n dc 0 ac 0
+itest_p 0 xdut.drain_p dc 0 ac 0
+itest_n 0 xdut.drain_n dc 0 ac 0
