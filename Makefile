@@ -7,7 +7,7 @@ BENCHES := sp core tran startup p1db
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest signoff worth plots lock clean
+.PHONY: setup tools typical test pytest signoff worth crossings cmloop offset plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -41,10 +41,48 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
+# Top level with its gate lines opened, for the worth and cmloop benches
+benches/opened.spice: circuit/cacao_drive.spice
+	@echo "== writing $@ from $<"
+	sed -e '1s/.*/* cacao-drive top level with the driver gate lines opened\n* Written by make from circuit\/cacao_drive.spice. Do not edit./' \
+	    -e 's/^\.subckt cacao_drive \(.*\)$$/.subckt cacao_drive_opened \1 gate_p gate_n core_gate_p core_gate_n/' \
+	    -e 's/^xcore gate_p gate_n /xcore core_gate_p core_gate_n /' \
+	    -e 's/^\.ends cacao_drive$$/.ends cacao_drive_opened/' $< > $@.new
+	@grep -q '^xcore core_gate_p core_gate_n ' $@.new || { echo "$<: the xcore line did not match"; rm -f $@.new; exit 1; }
+	@grep -q '^\.subckt cacao_drive_opened ' $@.new || { echo "$<: the .subckt line did not match"; rm -f $@.new; exit 1; }
+	@grep -q '^\.ends cacao_drive_opened$$' $@.new || { echo "$<: the .ends line did not match"; rm -f $@.new; exit 1; }
+	@mv $@.new $@
+
 # Gain, S12 and input capacitance with and without Cn, every corner
-worth: setup
+# The bench alters the Cn instances by their schematic names, so it must run
+# on the schematic even once driver_core is drawn.
+worth: setup benches/opened.spice
+	@echo "worth runs on the schematic of driver_core"
 	@for corner in tt ss_cold ss_hot ff_cold; do \
-	  signoff sim signoff/cacao_drive.toml worth --corner $$corner --samples 0 | head -1 || exit 1; \
+	  command="signoff sim signoff/cacao_drive.toml worth --corner $$corner --samples 0 --schematic"; \
+	  echo "== $$command"; \
+	  $$command --out build/charac/worth/$$corner || exit 1; \
+	done
+
+# Process, supply, temperature and package crossings
+crossings: setup
+	sh benches/crossings.sh
+
+# Common-mode loop gain and drain impedance of the driver
+cmloop: setup benches/opened.spice
+	@for corner in tt ss_cold ff_cold; do \
+	  command="signoff sim signoff/cacao_drive.toml cmloop --corner $$corner --samples 0"; \
+	  echo "== $$command"; \
+	  $$command --out build/charac/cmloop/$$corner || exit 1; \
+	done
+
+# Detector offset over 100 mismatch samples
+offset: setup
+	@for corner in tt ss_cold; do \
+	  command="signoff sim benches/charac.toml offset --corner $$corner --samples 100 -j 2"; \
+	  echo "== $$command"; \
+	  $$command --out build/charac/offset/$$corner || exit 1; \
+	  awk -v expected=100 -f benches/largest_offset.awk build/charac/offset/$$corner/spec/values.csv || exit 1; \
 	done
 
 # Datasheet plots from the last whole signoff run
