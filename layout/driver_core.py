@@ -1,0 +1,495 @@
+#!/usr/bin/env python3
+# Driver core layout
+
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16)}
+
+# cut size and space, then the least enclosure by the metal below and above
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.20, 0.20),
+        "via3": (0.20, 0.20), "via4": (0.80, 0.80)}
+ENCLOSURE = {"via1": (0.085, 0.085), "via2": (0.085, 0.065), "via3": (0.09, 0.065), "via4": (0.19, 0.31)}
+STACK = ["met1", "met2", "met3", "met4", "met5"]
+
+# transistors
+FINGER = 10.0
+GATE_L = 0.15
+COLUMN = 0.8             # diffusion between gates, one contact column
+PITCH = COLUMN + GATE_L
+COLUMN_LI = 0.17
+COLUMN_M1 = 0.4
+ISLAND_GAP = 2 * PITCH - COLUMN   # keeps every column on one grid across a break
+BAR_GAP = 0.2            # diffusion edge to the poly bar of a unit
+BAR = 0.35
+PAD = 0.33               # poly and li around a gate licon
+STUB = 0.32
+
+# unit order, A on the p side and B on the n side
+PAIR_ORDER = "ABBA" * 6      # M1 and M2, two fingers a unit
+CASCODE_ORDER = "ABBA" * 3   # M3 and M4, four fingers a unit
+
+# neutralization capacitors, capm side of each unit (w = l)
+CN1_SIDE = 3.2
+CN2_SIDE = 3.2
+CN_COLUMN_GAP = 2.0
+CN_TRACK_MARGIN = 0.9    # capm edge to the centre of the nearer x track
+PLATE_LIP = 0.45         # bottom plate past capm under the tab via
+CN_INNER = 0.9           # crossing wires, measured from the inner capm edges
+CN_OUTER = 2.2
+CN_WIRE = 0.4
+
+# tracks
+TRACK = 0.5
+TRACK_SPACE = 1.0
+VCAS = 0.4
+DRAIN = 2.0              # 5.5 mA DC plus the swing, doubled on met3
+RING = 0.6
+STRAP = 1.5              # bottom side of the ring, where the sources return
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {layer: self.layout.layer(*number) for layer, number in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+        return x0, y0, x1, y1
+
+    def centred(self, layer, x, y, width, height):
+        return self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def cuts(self, cut, x0, y0, x1, y1):
+        """Fill a box with as many cuts as fit, centred in it."""
+        size, space = CUTS[cut]
+        pitch = size + space
+        across = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        along = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = (x0 + x1) / 2 - (across - 1) * pitch / 2
+        bottom = (y0 + y1) / 2 - (along - 1) * pitch / 2
+        for i in range(across):
+            for j in range(along):
+                self.centred(cut, left + i * pitch, bottom + j * pitch, size, size)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        """Metal and cuts from lower to upper over one box."""
+        layers = STACK[STACK.index(lower):STACK.index(upper) + 1]
+        for layer in layers:
+            self.box(layer, x0, y0, x1, y1)
+        for below, above in zip(layers, layers[1:]):
+            cut = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}[below]
+            inset = max(ENCLOSURE[cut])
+            self.cuts(cut, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+    def write(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+    def label(self, layer, text, area):
+        x0, y0, x1, y1 = area
+        self.cell.shapes(self.layout.layer(*PINS[layer])).insert(db.DBox(x0, y0, x1, y1))
+        where = db.DTrans(db.DVector((x0 + x1) / 2, (y0 + y1) / 2))
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, where))
+
+
+class Row:
+    """A row of nfet fingers of one width, in islands of diffusion, with the gate contacts on one side."""
+
+    def __init__(self, drawing, x, y, below):
+        self.drawing, self.start, self.x = drawing, x, x
+        self.y0, self.y1, self.below = y, y + FINGER, below
+        self.columns = []    # (x, net)
+        self.gates = []      # (x, net)
+        self.bars = []       # (left gate x, right gate x, contact xs, net)
+        self.dummies = []    # gate x of each dummy finger
+
+    def island(self, nets, gates, bars=(), dummies=()):
+        """Column nets from left to right, the gate net between each two, and the poly bars as
+        (first gate, last gate, columns under a contact)."""
+        first = len(self.gates)
+        origin = self.x + COLUMN / 2
+        for i, net in enumerate(nets):
+            self.columns.append((origin + i * PITCH, net))
+        for i, net in enumerate(gates):
+            self.gates.append((origin + (i + 0.5) * PITCH, net))
+        for i in dummies:
+            self.dummies.append(self.gates[first + i][0])
+        for left, right, contacts in bars:
+            self.bars.append((self.gates[first + left][0], self.gates[first + right][0],
+                              [origin + c * PITCH for c in contacts], gates[left]))
+        right = origin - COLUMN / 2 + len(nets) * COLUMN + len(gates) * GATE_L
+        self.drawing.box("diff", self.x, self.y0, right, self.y1)
+        self.x = right + ISLAND_GAP
+
+    @property
+    def end(self):
+        return self.x - ISLAND_GAP
+
+    def bar_y(self):
+        """Centre of the poly bars and gate pads."""
+        if self.below:
+            return self.y0 - BAR_GAP - BAR / 2
+        return self.y1 + BAR_GAP + BAR / 2
+
+    def draw(self):
+        d = self.drawing
+        d.box("nsdm", self.start - 0.125, self.y0 - 0.125, self.end + 0.125, self.y1 + 0.125)
+
+        # contact columns
+        for x, _ in self.columns:
+            span = contact_span(self.y0, self.y1)
+            d.cuts("licon", x - 0.085, self.y0 + 0.06, x + 0.085, self.y1 - 0.06)
+            d.box("li", x - COLUMN_LI / 2, span[0] - 0.08, x + COLUMN_LI / 2, span[1] + 0.08)
+            d.cuts("mcon", x - 0.085, self.y0 + 0.06, x + 0.085, self.y1 - 0.06)
+
+        # fingers, out to the bars on the contact side and 0.13 past the diffusion on the other
+        middle = self.bar_y()
+        near = middle + (BAR / 2 if self.below else -BAR / 2)
+        far_end = self.y1 + 0.13 if self.below else self.y0 - 0.13
+        for x, _ in self.gates:
+            d.box("poly", x - GATE_L / 2, near, x + GATE_L / 2, far_end)
+
+        # bars and dummy pads, each with a licon to li and met1
+        pads = []
+        for left, right, contacts, net in self.bars:
+            d.box("poly", left - GATE_L / 2, middle - BAR / 2, right + GATE_L / 2, middle + BAR / 2)
+            pads += [(x, net) for x in contacts]
+        for x in self.dummies:
+            d.centred("poly", x, middle, PAD, BAR)
+            pads.append((x, "vss"))
+        for x, net in pads:
+            d.centred("licon", x, middle, 0.17, 0.17)
+            d.centred("li", x, middle, PAD, PAD)
+            if net != "vss":
+                d.centred("mcon", x, middle, 0.17, 0.17)
+                d.centred("met1", x, middle, STUB, 0.29)
+        d.box("npc", self.start, middle - BAR / 2 - 0.01, self.end, middle + BAR / 2 + 0.01)
+
+        # tie each dummy gate to the vss column on its left
+        # The mcon sits off centre, so the met1 keeps its space from the column on the right.
+        for x in self.dummies:
+            d.centred("mcon", x - 0.08, middle, 0.17, 0.17)
+            d.box("met1", x - PITCH / 2, middle - 0.145, x - 0.08 + 0.145, middle + 0.145)
+        return pads
+
+    def column_metal(self, x, y_from, y_to):
+        """met1 over one contact column, stretched to y_from and y_to."""
+        low, high = sorted((y_from, y_to))
+        self.drawing.box("met1", x - COLUMN_M1 / 2, min(low, self.y0), x + COLUMN_M1 / 2, max(high, self.y1))
+
+
+def contact_span(y0, y1):
+    """Extent of the licon column that cuts() places between y0 + 0.06 and y1 - 0.06."""
+    low, high = y0 + 0.06, y1 - 0.06
+    count = int((high - low - 0.17) / 0.34 + 1e-6) + 1
+    middle, length = (low + high) / 2, (count - 1) * 0.34 + 0.17
+    return middle - length / 2, middle + length / 2
+
+
+def groups(order):
+    """Runs of one letter: 'ABBA' gives [('A', 1), ('B', 2), ('A', 1)]."""
+    runs = []
+    for letter in order:
+        if runs and runs[-1][0] == letter:
+            runs[-1][1] += 1
+        else:
+            runs.append([letter, 1])
+    return [tuple(run) for run in runs]
+
+
+def side(letter, p_name, n_name):
+    return p_name if letter == "A" else n_name
+
+
+def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
+    d = Drawing("driver_core")
+
+    # heights of the rows and tracks
+    y_gate = {"gate_p": -1.3, "gate_n": -1.3 - TRACK - TRACK_SPACE}
+    strap_top = y_gate["gate_n"] - TRACK / 2 - 0.4
+    y_x = {"x_p": FINGER + 1.0}
+    y_x["x_n"] = y_x["x_p"] + TRACK + TRACK_SPACE
+    cascode_y = y_x["x_n"] + TRACK / 2 + 1.05
+    y_vcas = cascode_y + FINGER + BAR_GAP + BAR + 0.7
+    y_drain = {"drain_p": y_vcas + VCAS / 2 + 0.5 + DRAIN / 2}
+    y_drain["drain_n"] = y_drain["drain_p"] + DRAIN + 0.4
+    ring_top = y_drain["drain_n"] + DRAIN / 2 + 0.8
+
+    # cascode row: a dummy island at each end, units of four fingers with drains outside
+    cascode = Row(d, 0.0, cascode_y, below=False)
+    cascode.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
+    for letter, units in groups(CASCODE_ORDER):
+        fingers = 4 * units
+        drain, node = side(letter, "drain_p", "drain_n"), side(letter, "x_p", "x_n")
+        nets = [drain if i % 2 == 0 else node for i in range(fingers + 1)]
+        cascode.island(nets, ["vcas"] * fingers, bars=[(0, fingers - 1, list(range(1, fingers, 2)))])
+    cascode.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
+
+    # common-source row: one island with vss between units, two dummies at each end
+    nets, gates, bars = ["vss"] * 3, ["vss"] * 2, []
+    for unit, letter in enumerate(PAIR_ORDER):
+        nets += [side(letter, "x_p", "x_n"), "vss"]
+        gates += [side(letter, "gate_p", "gate_n")] * 2
+        bars.append((2 + 2 * unit, 3 + 2 * unit, [3 + 2 * unit]))
+    nets += ["vss"] * 2
+    gates += ["vss"] * 2
+    width = len(nets) * COLUMN + len(gates) * GATE_L
+    offset = pair_offset(cascode, nets, width)
+    pair = Row(d, offset, 0.0, below=True)
+    pair.island(nets, gates, bars=bars, dummies=[0, 1, len(gates) - 2, len(gates) - 1])
+
+    pair_pads = pair.draw()
+    cascode_pads = cascode.draw()
+
+    # common-source columns: sources down to the ring, drains up to their x track
+    for x, net in pair.columns:
+        if net == "vss":
+            pair.column_metal(x, pair.y0, strap_top)
+        else:
+            pair.column_metal(x, pair.y1, y_x[net] + 0.16)
+            d.centred("via1", x, y_x[net], 0.15, 0.15)
+
+    # cascode columns: sources down to their x track, drains up to their drain track
+    for x, net in cascode.columns:
+        if net == "vss":
+            cascode.column_metal(x, cascode.y1, ring_top)
+        elif net.startswith("x"):
+            cascode.column_metal(x, cascode.y0, y_x[net] - 0.16)
+            d.centred("via1", x, y_x[net], 0.15, 0.15)
+        else:
+            top = y_drain[net] + DRAIN / 2
+            cascode.column_metal(x, cascode.y1, top)
+            d.cuts("via1", x - 0.075, top - DRAIN + 0.1, x + 0.075, top - 0.1)
+
+    # gate stubs down to gate_p and gate_n
+    for x, net in pair_pads:
+        if net == "vss":
+            continue
+        d.box("met1", x - STUB / 2, pair.bar_y(), x + STUB / 2, y_gate[net] - 0.16)
+        d.centred("via1", x, y_gate[net], 0.15, 0.15)
+
+    # cascode gate stubs up to vcas
+    for x, net in cascode_pads:
+        if net == "vss":
+            continue
+        d.box("met1", x - STUB / 2, cascode.bar_y(), x + STUB / 2, y_vcas + 0.16)
+        d.centred("via1", x, y_vcas, 0.15, 0.15)
+
+    # neutralization quad, right of the rows
+    quad = Quad(d, max(pair.end, cascode.end) + 2.5, y_x, cn1_side, cn2_side)
+    quad.draw()
+
+    # tracks
+    left = min(pair.start, cascode.start)
+    first = {net: min(x for x, n in pair.columns + cascode.columns if n == net) for net in ("x_p", "x_n")}
+    handover = quad.left - 1.0
+    for net, y in y_x.items():
+        area = d.box("met2", first[net] - 0.3, y - TRACK / 2, handover + 0.3, y + TRACK / 2)
+        d.label("met2", net, area)
+        d.box("met1", handover - 0.3, y - TRACK / 2, quad.tab_end[net] + 0.3, y + TRACK / 2)
+        d.cuts("via1", handover - 0.3 + 0.085, y - TRACK / 2 + 0.085, handover + 0.3 - 0.085, y + TRACK / 2 - 0.085)
+    for net, y in y_gate.items():
+        start = min(x for x, n in pair_pads if n == net) - 0.3
+        riser = quad.riser[net]
+        area = d.box("met2", start, y - TRACK / 2, riser + 0.3, y + TRACK / 2)
+        d.label("met2", net, area)
+        d.via("met2", "met4", riser - 0.3, y - TRACK / 2, riser + 0.3, y + TRACK / 2)
+        d.box("met4", riser - 0.3, y - TRACK / 2, riser + 0.3, quad.lower_met4_bottom + 0.5)
+    vcas_xs = [x for x, n in cascode_pads if n == "vcas"]
+    area = d.box("met2", min(vcas_xs) - 0.3, y_vcas - VCAS / 2, max(vcas_xs) + 0.3, y_vcas + VCAS / 2)
+    d.label("met2", "vcas", area)
+    for net, y in y_drain.items():
+        xs = [x for x, n in cascode.columns if n.startswith("drain")]
+        x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+        area = d.box("met2", x0, y - DRAIN / 2, x1, y + DRAIN / 2)
+        d.via("met2", "met3", x0, y - DRAIN / 2, x1, y + DRAIN / 2)
+        d.label("met2", net, area)
+
+    # substrate tap ring, with the wide bottom side as the source strap
+    ring = (left - 2.0, strap_top - STRAP, quad.right + 2.0, ring_top + RING)
+    strap = tap_ring(d, ring, strap_top)
+    d.label("met1", "vss", strap)
+
+    # second tap across the ring above the cascodes, for latch-up spacing
+    top = cascode.y1 + 0.8
+    d.box("tap", ring[0], top, ring[2], top + 0.41)
+    d.box("psdm", ring[0], top - 0.125, ring[2], top + 0.535)
+    d.box("li", ring[0], top, ring[2], top + 0.41)
+    d.cuts("licon", ring[0] + RING + 0.3, top + 0.12, ring[2] - RING - 0.3, top + 0.29)
+    return d, quad
+
+
+class Quad:
+    """Cn1 (gate_p to x_n) and Cn2 (gate_n to x_p), two units each on the diagonals of a quad.
+
+    The x tracks run through the gap between the two rows of units, and each bottom plate
+    drops onto its own track with a met3 tab. The top plates of each diagonal join through
+    the gap: Cn1 on met4 and Cn2 over a met5 bridge, so the two wires cross once and have
+    the same length.
+    """
+
+    def __init__(self, drawing, x0, y_x, cn1_side, cn2_side):
+        self.drawing, self.y_x = drawing, y_x
+        self.side = {"cn1": cn1_side, "cn2": cn2_side}
+        self.x_mid = x0 + max(cn1_side, cn2_side) + CN_COLUMN_GAP / 2
+        self.row_low_top = y_x["x_p"] - CN_TRACK_MARGIN      # capm top of the lower row
+        self.row_high_bottom = y_x["x_n"] + CN_TRACK_MARGIN  # capm bottom of the upper row
+        self.left = self.x_mid - CN_COLUMN_GAP / 2 - max(cn1_side, cn2_side) - 0.2
+
+        # (name, capacitor, column, row) with the columns from the centre line outward
+        self.units = [("cn1a", "cn1", -1, 0), ("cn2a", "cn2", 1, 0), ("cn2b", "cn2", -1, 1), ("cn1b", "cn1", 1, 1)]
+        self.nets = {"cn1": ("gate_p", "x_n"), "cn2": ("gate_n", "x_p")}
+
+    def capm(self, capacitor, column, row):
+        size = self.side[capacitor]
+        inner = self.x_mid + column * CN_COLUMN_GAP / 2
+        x0, x1 = sorted((inner, inner + column * size))
+        y0, y1 = (self.row_low_top - size, self.row_low_top) if row == 0 else \
+            (self.row_high_bottom, self.row_high_bottom + size)
+        return x0, y0, x1, y1
+
+    def draw(self):
+        d = self.drawing
+        self.tab_end, self.riser = {}, {}
+        lows, rights = [], []
+        for name, capacitor, column, row in self.units:
+            x0, y0, x1, y1 = self.capm(capacitor, column, row)
+            d.box("capm", x0, y0, x1, y1)
+            d.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+            d.cuts("via3", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
+            d.box("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+            rights.append(x1 + 0.2)
+            gate, node = self.nets[capacitor]
+
+            # bottom plate onto its x track: via2 in a lip of the plate by the gap, a met2 tab, via1
+            # down to the met1 track. Magic wants 1.34 um from a capm to any other met3, so the tabs
+            # stay off met3 and cross the near track on met2.
+            outer = x0 + 0.3 if column < 0 else x1 - 0.9
+            inner = x1 - 0.9 if column < 0 else x0 + 0.3
+            tab_x = outer if row == 0 else inner
+            track = self.y_x[node]
+            lip = y1 if row == 0 else y0
+            toward = 1 if row == 0 else -1
+            d.box("met3", tab_x, lip, tab_x + 0.6, lip + toward * PLATE_LIP)
+            d.centred("via2", tab_x + 0.3, lip + toward * 0.25, 0.2, 0.2)
+            d.box("met2", tab_x, lip + toward * 0.05, tab_x + 0.6, track + toward * 0.16)
+            d.centred("via1", tab_x + 0.3, track, 0.15, 0.15)
+            self.tab_end[node] = max(self.tab_end.get(node, tab_x + 0.6), tab_x + 0.6)
+
+            # the lower units take their gate from below
+            if row == 0:
+                self.riser[gate] = (x0 + x1) / 2
+                lows.append(y0 + 0.1)
+        self.lower_met4_bottom = min(lows)
+        self.right = max(rights)
+        self.crossing()
+
+    def crossing(self):
+        d = self.drawing
+        gap_low = self.row_low_top - 0.1       # met4 edges of the plates either side of the gap
+        gap_high = self.row_high_bottom + 0.1
+        y_wire = gap_low + 0.3 + CN_WIRE / 2
+        y_bridge = gap_high - 0.3 - 0.59
+        half = CN_COLUMN_GAP / 2
+        outer_left, inner_left = self.x_mid - half - CN_OUTER, self.x_mid - half - CN_INNER
+        inner_right, outer_right = self.x_mid + half + CN_INNER, self.x_mid + half + CN_OUTER
+        w = CN_WIRE / 2
+
+        # Cn1: up from the lower left unit, across, up into the upper right unit
+        d.box("met4", outer_left - w, gap_low - 0.2, outer_left + w, y_wire + w)
+        d.box("met4", outer_left - w, y_wire - w, inner_right + w, y_wire + w)
+        d.box("met4", inner_right - w, y_wire - w, inner_right + w, gap_high + 0.2)
+
+        # Cn2: up from the lower right unit, over the bridge, up into the upper left unit
+        d.box("met4", outer_right - w, gap_low - 0.2, outer_right + w, y_bridge)
+        d.box("met4", inner_left - w, y_bridge, inner_left + w, gap_high + 0.2)
+        for x in (outer_right, inner_left):
+            d.centred("met4", x, y_bridge, 1.18, 1.18)
+            d.centred("via4", x, y_bridge, 0.8, 0.8)
+        d.box("met5", inner_left - 0.8, y_bridge - 0.8, outer_right + 0.8, y_bridge + 0.8)
+
+        cn1 = (y_wire - gap_low) + (inner_right - outer_left) + (gap_high - y_wire)
+        cn2 = (y_bridge - gap_low) + (outer_right - inner_left) + (gap_high - y_bridge)
+        assert abs(cn1 - cn2) < 1e-6, (cn1, cn2)
+        self.wire_length = cn1
+
+
+def tap_ring(d, ring, strap_top):
+    """p+ tap ring on li and met1. Returns the strap of the bottom side."""
+    x0, y0, x1, y1 = ring
+    middle = (y0 + strap_top) / 2
+    sides = [(x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1), (x0, y1 - RING, x1, y1)]
+    for box in sides:
+        d.box("tap", *box)
+        d.box("psdm", box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        d.box("li", *box)
+        d.box("met1", *box)
+
+    # cuts on the sides stop short of the corners, where the top and bottom rows of cuts run
+    for x in (x0, x1 - RING):
+        area = (x + 0.12, middle + RING / 2 + 0.3, x + RING - 0.12, y1 - RING - 0.3)
+        d.cuts("licon", *area)
+        d.cuts("mcon", *area)
+    area = (x0 + 0.12, y1 - RING + 0.12, x1 - 0.12, y1 - 0.12)
+    d.cuts("licon", *area)
+    d.cuts("mcon", *area)
+
+    # bottom side: tap under a wide strap on met1 and met2
+    tap = (x0, middle - RING / 2, x1, middle + RING / 2)
+    d.box("tap", *tap)
+    d.box("psdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+    d.box("li", *tap)
+    d.cuts("licon", tap[0] + 0.12, tap[1] + 0.12, tap[2] - 0.12, tap[3] - 0.12)
+    d.cuts("mcon", tap[0] + 0.12, tap[1] + 0.12, tap[2] - 0.12, tap[3] - 0.12)
+    strap = (x0, y0, x1, strap_top)
+    d.via("met1", "met2", *strap)
+    return strap
+
+
+def pair_offset(cascode, nets, width):
+    """Place the common-source row so that no x_n column that rises past the x_p track meets an
+    x_p column of the cascodes coming down past the x_n track."""
+    centre = (cascode.start + cascode.end - width) / 2
+    falling = [x for x, net in cascode.columns if net == "x_p"]
+    for step in range(400):
+        for offset in (centre + step * 0.005, centre - step * 0.005):
+            rising = [offset + COLUMN / 2 + i * PITCH for i, net in enumerate(nets) if net == "x_n"]
+            if all(abs(a - b) >= COLUMN_M1 + 0.2 for a in rising for b in falling):
+                return snap(offset)
+    raise SystemExit("no place for the common-source row clears the cascode x_p columns")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=Path, default=ROOT / "build" / "gds" / "driver_core.gds")
+    args = parser.parse_args()
+    print("drawing driver_core")
+    drawing, quad = build()
+    drawing.write(args.output)
+    box = drawing.cell.dbbox()
+    print(f"wrote {args.output} ({box.width():.2f} x {box.height():.2f} um, crossing wires {quad.wire_length:.2f} um each)")
+
+
+if __name__ == "__main__":
+    main()
