@@ -7,7 +7,7 @@ BENCHES := sp core tran startup p1db
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest signoff worth plots lock clean
+.PHONY: setup tools typical test pytest layout signoff worth plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -20,7 +20,7 @@ tools:
 	done
 
 # Typical-corner characterisation of the schematic
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/cacao_drive.toml $$bench --corner tt --samples 0 || exit 1; \
@@ -35,7 +35,11 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+# GDS of the drawn driver core, which every configuration simulates after extraction
+layout:
+	$(PYTHON) layout/driver_core.py
+
+signoff: layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

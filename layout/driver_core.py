@@ -156,21 +156,21 @@ class Row:
         d = self.drawing
         d.box("nsdm", self.start - 0.125, self.y0 - 0.125, self.end + 0.125, self.y1 + 0.125)
 
-        # contact columns
+        # draw the contact columns
         for x, _ in self.columns:
             span = contact_span(self.y0, self.y1)
             d.cuts("licon", x - 0.085, self.y0 + 0.06, x + 0.085, self.y1 - 0.06)
             d.box("li", x - COLUMN_LI / 2, span[0] - 0.08, x + COLUMN_LI / 2, span[1] + 0.08)
             d.cuts("mcon", x - 0.085, self.y0 + 0.06, x + 0.085, self.y1 - 0.06)
 
-        # fingers, out to the bars on the contact side and 0.13 past the diffusion on the other
+        # run each finger out to its bar on the contact side and 0.13 um past the diffusion on the other
         middle = self.bar_y()
         near = middle + (BAR / 2 if self.below else -BAR / 2)
         far_end = self.y1 + 0.13 if self.below else self.y0 - 0.13
         for x, _ in self.gates:
             d.box("poly", x - GATE_L / 2, near, x + GATE_L / 2, far_end)
 
-        # bars and dummy pads, each with a licon to li and met1
+        # draw the bars and dummy pads, each with a licon to li and met1
         pads = []
         for left, right, contacts, net in self.bars:
             d.box("poly", left - GATE_L / 2, middle - BAR / 2, right + GATE_L / 2, middle + BAR / 2)
@@ -225,7 +225,7 @@ def side(letter, p_name, n_name):
 def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     d = Drawing("driver_core")
 
-    # heights of the rows and tracks
+    # set the heights of the rows and tracks
     y_gate = {"gate_p": -1.3, "gate_n": -1.3 - TRACK - TRACK_SPACE}
     strap_top = y_gate["gate_n"] - TRACK / 2 - 0.4
     y_x = {"x_p": FINGER + 1.0}
@@ -236,7 +236,7 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     y_drain["drain_n"] = y_drain["drain_p"] + DRAIN + 0.4
     ring_top = y_drain["drain_n"] + DRAIN / 2 + 0.8
 
-    # cascode row: a dummy island at each end, units of four fingers with drains outside
+    # lay out the cascode row, a dummy island at each end and units of four fingers with the drains outside
     cascode = Row(d, 0.0, cascode_y, below=False)
     cascode.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
     for letter, units in groups(CASCODE_ORDER):
@@ -246,7 +246,7 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
         cascode.island(nets, ["vcas"] * fingers, bars=[(0, fingers - 1, list(range(1, fingers, 2)))])
     cascode.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
 
-    # common-source row: one island with vss between units, two dummies at each end
+    # lay out the common-source row as one island, vss between the units and two dummies at each end
     nets, gates, bars = ["vss"] * 3, ["vss"] * 2, []
     for unit, letter in enumerate(PAIR_ORDER):
         nets += [side(letter, "x_p", "x_n"), "vss"]
@@ -262,7 +262,7 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     pair_pads = pair.draw()
     cascode_pads = cascode.draw()
 
-    # common-source columns: sources down to the ring, drains up to their x track
+    # run the common-source sources down to the strap and the drains up to their x track
     for x, net in pair.columns:
         if net == "vss":
             pair.column_metal(x, pair.y0, strap_top)
@@ -270,7 +270,7 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
             pair.column_metal(x, pair.y1, y_x[net] + 0.16)
             d.centred("via1", x, y_x[net], 0.15, 0.15)
 
-    # cascode columns: sources down to their x track, drains up to their drain track
+    # run the cascode sources down to their x track, the drains up to their drain track and the dummies to the ring
     for x, net in cascode.columns:
         if net == "vss":
             cascode.column_metal(x, cascode.y1, ring_top)
@@ -282,40 +282,40 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
             cascode.column_metal(x, cascode.y1, top)
             d.cuts("via1", x - 0.075, top - DRAIN + 0.1, x + 0.075, top - 0.1)
 
-    # gate stubs down to gate_p and gate_n
+    # drop the gate stubs to gate_p and gate_n
     for x, net in pair_pads:
         if net == "vss":
             continue
         d.box("met1", x - STUB / 2, pair.bar_y(), x + STUB / 2, y_gate[net] - 0.16)
         d.centred("via1", x, y_gate[net], 0.15, 0.15)
 
-    # cascode gate stubs up to vcas
+    # raise the cascode gate stubs to vcas
     for x, net in cascode_pads:
         if net == "vss":
             continue
         d.box("met1", x - STUB / 2, cascode.bar_y(), x + STUB / 2, y_vcas + 0.16)
         d.centred("via1", x, y_vcas, 0.15, 0.15)
 
-    # neutralization quad, right of the rows
+    # place the neutralization quad right of the rows
     quad = Quad(d, max(pair.end, cascode.end) + 2.5, y_x, cn1_side, cn2_side)
     quad.draw()
 
-    # tracks
+    # draw the tracks and label the ports
     left = min(pair.start, cascode.start)
     first = {net: min(x for x, n in pair.columns + cascode.columns if n == net) for net in ("x_p", "x_n")}
     handover = quad.left - 1.0
     for net, y in y_x.items():
         area = d.box("met2", first[net] - 0.3, y - TRACK / 2, handover + 0.3, y + TRACK / 2)
         d.label("met2", net, area)
-        d.box("met1", handover - 0.3, y - TRACK / 2, quad.tab_end[net] + 0.3, y + TRACK / 2)
+        d.box("met1", handover - 0.3, y - TRACK / 2, max(handover, quad.tab_end.get(net, handover)) + 0.3, y + TRACK / 2)
         d.cuts("via1", handover - 0.3 + 0.085, y - TRACK / 2 + 0.085, handover + 0.3 - 0.085, y + TRACK / 2 - 0.085)
     for net, y in y_gate.items():
         start = min(x for x, n in pair_pads if n == net) - 0.3
-        riser = quad.riser[net]
+        riser, plate = quad.riser[net]
         area = d.box("met2", start, y - TRACK / 2, riser + 0.3, y + TRACK / 2)
         d.label("met2", net, area)
         d.via("met2", "met4", riser - 0.3, y - TRACK / 2, riser + 0.3, y + TRACK / 2)
-        d.box("met4", riser - 0.3, y - TRACK / 2, riser + 0.3, quad.lower_met4_bottom + 0.5)
+        d.box("met4", riser - 0.3, y - TRACK / 2, riser + 0.3, plate + 0.5)
     vcas_xs = [x for x, n in cascode_pads if n == "vcas"]
     area = d.box("met2", min(vcas_xs) - 0.3, y_vcas - VCAS / 2, max(vcas_xs) + 0.3, y_vcas + VCAS / 2)
     d.label("met2", "vcas", area)
@@ -326,12 +326,12 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
         d.via("met2", "met3", x0, y - DRAIN / 2, x1, y + DRAIN / 2)
         d.label("met2", net, area)
 
-    # substrate tap ring, with the wide bottom side as the source strap
+    # close the substrate tap ring, whose wide bottom side is the source strap
     ring = (left - 2.0, strap_top - STRAP, quad.right + 2.0, ring_top + RING)
     strap = tap_ring(d, ring, strap_top)
     d.label("met1", "vss", strap)
 
-    # second tap across the ring above the cascodes, for latch-up spacing
+    # add a tap across the ring above the cascodes, for latch-up spacing
     top = cascode.y1 + 0.8
     d.box("tap", ring[0], top, ring[2], top + 0.41)
     d.box("psdm", ring[0], top - 0.125, ring[2], top + 0.535)
@@ -343,10 +343,9 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
 class Quad:
     """Cn1 (gate_p to x_n) and Cn2 (gate_n to x_p), two units each on the diagonals of a quad.
 
-    The x tracks run through the gap between the two rows of units, and each bottom plate
-    drops onto its own track with a met3 tab. The top plates of each diagonal join through
-    the gap: Cn1 on met4 and Cn2 over a met5 bridge, so the two wires cross once and have
-    the same length.
+    The x tracks run on met1 through the gap between the two rows of units. The top plates of
+    each diagonal join through the gap, Cn1 on met4 and Cn2 over a met5 bridge, so the two
+    wires cross once and have the same length.
     """
 
     def __init__(self, drawing, x0, y_x, cn1_side, cn2_side):
@@ -372,7 +371,7 @@ class Quad:
     def draw(self):
         d = self.drawing
         self.tab_end, self.riser = {}, {}
-        lows, rights = [], []
+        rights = []
         for name, capacitor, column, row in self.units:
             x0, y0, x1, y1 = self.capm(capacitor, column, row)
             d.box("capm", x0, y0, x1, y1)
@@ -382,9 +381,10 @@ class Quad:
             rights.append(x1 + 0.2)
             gate, node = self.nets[capacitor]
 
-            # bottom plate onto its x track: via2 in a lip of the plate by the gap, a met2 tab, via1
-            # down to the met1 track. Magic wants 1.34 um from a capm to any other met3, so the tabs
-            # stay off met3 and cross the near track on met2.
+            # drop the bottom plate onto its x track, through via2 in a lip of the plate, a met2 tab
+            # and via1 down to the met1 track
+            # Magic wants 1.34 um from a capm to any other met3, so the tabs stay off met3 and
+            # cross the nearer track on met2.
             outer = x0 + 0.3 if column < 0 else x1 - 0.9
             inner = x1 - 0.9 if column < 0 else x0 + 0.3
             tab_x = outer if row == 0 else inner
@@ -397,11 +397,9 @@ class Quad:
             d.centred("via1", tab_x + 0.3, track, 0.15, 0.15)
             self.tab_end[node] = max(self.tab_end.get(node, tab_x + 0.6), tab_x + 0.6)
 
-            # the lower units take their gate from below
+            # feed the top plates of the lower units from below
             if row == 0:
-                self.riser[gate] = (x0 + x1) / 2
-                lows.append(y0 + 0.1)
-        self.lower_met4_bottom = min(lows)
+                self.riser[gate] = ((x0 + x1) / 2, y0 + 0.1)
         self.right = max(rights)
         self.crossing()
 
@@ -416,12 +414,12 @@ class Quad:
         inner_right, outer_right = self.x_mid + half + CN_INNER, self.x_mid + half + CN_OUTER
         w = CN_WIRE / 2
 
-        # Cn1: up from the lower left unit, across, up into the upper right unit
+        # run Cn1 up from the lower left unit, across, and up into the upper right unit
         d.box("met4", outer_left - w, gap_low - 0.2, outer_left + w, y_wire + w)
         d.box("met4", outer_left - w, y_wire - w, inner_right + w, y_wire + w)
         d.box("met4", inner_right - w, y_wire - w, inner_right + w, gap_high + 0.2)
 
-        # Cn2: up from the lower right unit, over the bridge, up into the upper left unit
+        # run Cn2 up from the lower right unit, over the met5 bridge, and up into the upper left unit
         d.box("met4", outer_right - w, gap_low - 0.2, outer_right + w, y_bridge)
         d.box("met4", inner_left - w, y_bridge, inner_left + w, gap_high + 0.2)
         for x in (outer_right, inner_left):
@@ -446,7 +444,7 @@ def tap_ring(d, ring, strap_top):
         d.box("li", *box)
         d.box("met1", *box)
 
-    # cuts on the sides stop short of the corners, where the top and bottom rows of cuts run
+    # stop the side cuts short of the corners, where the top and bottom rows of cuts run
     for x in (x0, x1 - RING):
         area = (x + 0.12, middle + RING / 2 + 0.3, x + RING - 0.12, y1 - RING - 0.3)
         d.cuts("licon", *area)
@@ -455,7 +453,7 @@ def tap_ring(d, ring, strap_top):
     d.cuts("licon", *area)
     d.cuts("mcon", *area)
 
-    # bottom side: tap under a wide strap on met1 and met2
+    # lay the bottom side as a tap under a wide strap on met1 and met2
     tap = (x0, middle - RING / 2, x1, middle + RING / 2)
     d.box("tap", *tap)
     d.box("psdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
