@@ -11,7 +11,7 @@ xm3 drain_p vcas x_p vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=6
 xm4 drain_n vcas x_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ matches M3
 
 * cross-coupled neutralization, two units each on the diagonals of a quad
-xcn1a gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ Cn1 with the drawn wiring, 0.75 of Cgd_eff at tt
+xcn1a gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22.6 fF unit, two give Cn1 at 0.75 of Cgd_eff at tt with the drawn wiring
 xcn1b gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ second unit of Cn1
 xcn2a gate_n x_p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ matches Cn1
 xcn2b gate_n x_p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ second unit of Cn2
