@@ -7,7 +7,7 @@ BENCHES := sp core tran startup p1db
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest signoff worth crossings cmloop offset plots lock clean
+.PHONY: setup tools typical test pytest layout signoff worth crossings cmloop offset plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -20,7 +20,7 @@ tools:
 	done
 
 # Typical-corner characterisation of the schematic
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/cacao_drive.toml $$bench --corner tt --samples 0 || exit 1; \
@@ -35,7 +35,11 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+# GDS of the drawn driver core, which every configuration simulates after extraction
+layout:
+	$(PYTHON) layout/driver_core.py
+
+signoff: layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -65,11 +69,11 @@ worth: setup benches/opened.spice
 	done
 
 # Process, supply, temperature and package crossings
-crossings: setup
+crossings: setup layout
 	sh benches/crossings.sh
 
 # Common-mode loop gain and drain impedance of the driver
-cmloop: setup benches/opened.spice
+cmloop: setup layout benches/opened.spice
 	@for corner in tt ss_cold ff_cold; do \
 	  command="signoff sim signoff/cacao_drive.toml cmloop --corner $$corner --samples 0"; \
 	  echo "== $$command"; \
@@ -77,7 +81,7 @@ cmloop: setup benches/opened.spice
 	done
 
 # Detector offset over 100 mismatch samples
-offset: setup
+offset: setup layout
 	@for corner in tt ss_cold; do \
 	  command="signoff sim benches/charac.toml offset --corner $$corner --samples 100 -j 2"; \
 	  echo "== $$command"; \

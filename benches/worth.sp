@@ -57,13 +57,17 @@ let ideal_cin_with_cn_ff = 1e15*imag(ideal_y)/omega
 let ideal_gin_with_cn_ms = 1e3*real(ideal_y)
 print package_cin_with_cn_ff package_gin_with_cn_ms ideal_cin_with_cn_ff ideal_gin_with_cn_ms
 
-* set both Cn of both circuits to 1 aF
+* set every Cn unit of both circuits to 1 aF
 * These names are the schematic's. An extracted driver_core renames its devices,
 * so this bench runs with --schematic.
-alter c.xpackage.xcore.xcn1.c1 = 1e-18
-alter c.xpackage.xcore.xcn2.c1 = 1e-18
-alter c.xideal.xcore.xcn1.c1 = 1e-18
-alter c.xideal.xcore.xcn2.c1 = 1e-18
+alter c.xpackage.xcore.xcn1a.c1 = 1e-18
+alter c.xpackage.xcore.xcn1b.c1 = 1e-18
+alter c.xpackage.xcore.xcn2a.c1 = 1e-18
+alter c.xpackage.xcore.xcn2b.c1 = 1e-18
+alter c.xideal.xcore.xcn1a.c1 = 1e-18
+alter c.xideal.xcore.xcn1b.c1 = 1e-18
+alter c.xideal.xcore.xcn2a.c1 = 1e-18
+alter c.xideal.xcore.xcn2b.c1 = 1e-18
 
 * measure without the capacitors
 sp lin 1 2.44g 2.44g
