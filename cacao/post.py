@@ -75,7 +75,7 @@ def db20(value):
 
 def post_sp(folder, drive):
     # Import scikit-rf here because it is slow to load and only this bench needs it.
-    from .stability import mu, mu_prime, rollett_k
+    from .stability import gain_band, mu, mu_prime, rollett_k
     from .touchstone import grid_index, read_s2p
 
     figures = Figures()
@@ -103,6 +103,27 @@ def post_sp(folder, drive):
     figures.add("mu_prime_min", np.min(mu_prime(s[sweep])))
     figures.add("stable_pass", 1 if mu_min >= 1 and gain_db >= 9 else 0)
     figures.add("k_min", np.min(rollett_k(s[sweep])))
+
+    # find the least stability factors where the gain is above 0 dB
+    band = gain_band(frequency[sweep], db20(s[sweep, 1, 0]))
+    if band.stretches == 0:
+        for name in ("k_band_min", "mu_band_min", "band_low_ghz", "band_high_ghz"):
+            figures.fail(name, "the gain is nowhere above 0 dB")
+        return figures
+    if band.stretches > 1:
+        note(f"sp: the gain is above 0 dB in {band.stretches} separate stretches")
+    in_band = s[sweep][band.inside]
+    band_frequency = frequency[sweep][band.inside]
+    k_band, mu_band = rollett_k(in_band), mu(in_band)
+    note(f"sp: above 0 dB, least K {np.min(k_band):.4f} at {band_frequency[np.argmin(k_band)] / 1e9:.4g} GHz, "
+         f"least mu {np.min(mu_band):.4f} at {band_frequency[np.argmin(mu_band)] / 1e9:.4g} GHz")
+    figures.add("k_band_min", np.min(k_band))
+    figures.add("mu_band_min", np.min(mu_band))
+    for name, edge, end in (("band_low_ghz", band.low_hz, "start"), ("band_high_ghz", band.high_hz, "end")):
+        if edge is None:
+            figures.fail(name, f"the gain is still above 0 dB at the {end} of the sweep")
+        else:
+            figures.add(name, edge / 1e9)
     return figures
 
 

@@ -21,10 +21,14 @@ EXPECTED = {
         "s12_db": (-40.0, 1e-3),
         "s11_band_db": (-13.9794, 1e-3),
         "s22_db": (-6.0206, 1e-3),
-        "mu_min": (5 / 3, 1e-4),
-        "mu_prime_min": (0.75 / 0.51, 1e-4),
+        "mu_min": (1.09117, 1e-4),
+        "mu_prime_min": (1.27317, 1e-4),
         "stable_pass": (1, 0),
-        "k_min": (5.72, 1e-3),
+        "k_min": (2.33475, 1e-4),
+        "k_band_min": (6.05983, 1e-4),
+        "mu_band_min": (1.68174, 1e-4),
+        "band_low_ghz": (0.934850, 1e-5),
+        "band_high_ghz": (5.450300, 1e-5),
     },
     "tran": {
         "pout_dbm": (-8.0, 0.01),
@@ -34,13 +38,13 @@ EXPECTED = {
     },
     "p1db": {
         "gain_ss_db": (12.0, 0.01),
-        "op1db_dbm": (7.5, 0.01),
-        "ip1db_dbm": (-3.5, 0.01),
-        "pdc_mw": (22.2222, 0.01),
-        "pae_pct": (8.4905, 0.01),
-        "det_3dbm_mv": (21.1111, 0.01),
-        "vds3_3dbm_v": (1.3245, 0.002),
-        "vgd3_3dbm_v": (0.6245, 0.002),
+        "op1db_dbm": (7.6667, 0.01),
+        "ip1db_dbm": (-3.3333, 0.01),
+        "pdc_mw": (21.1111, 0.01),
+        "pae_pct": (8.8519, 0.01),
+        "det_3dbm_mv": (15.4444, 0.01),
+        "vds3_3dbm_v": (1.3235, 0.002),
+        "vgd3_3dbm_v": (0.6235, 0.002),
         "vds3_peak_v": (1.6, 0.005),
         "vgd3_peak_v": (0.9, 0.005),
         "det_rising": (1, 0),
@@ -144,6 +148,91 @@ def test_p1db_level_gap(tmp_path, run_inline):
     code, figures, messages = run_inline("p1db", tmp_path)
     assert code != 0 and not figures, "p1db post accepted a missing level"
     assert "p1db_1.txt is missing" in messages, messages
+
+
+def copy_levels(folder, indices):
+    """Some p1db case levels, numbered again from 0 in the order given."""
+    for number, index in enumerate(indices):
+        shutil.copy(CASES / "p1db" / f"p1db_{index}.txt", folder / f"p1db_{number}.txt")
+
+
+P1DB_OUTPUT_POINT = ("pdc_mw", "pae_pct", "det_3dbm_mv", "vds3_3dbm_v", "vgd3_3dbm_v")
+
+
+def test_p1db_coarse_step_at_point(tmp_path, run_inline):
+    print("p1db: without the -3.5 dBm level the 1 dB point lies in a 1 dB step, refused")
+    copy_levels(tmp_path, range(10))
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code != 0, "p1db post passed with a 1 dB step at the 1 dB point"
+    assert "op1db_dbm" not in figures and "ip1db_dbm" not in figures, figures
+    assert "1 dB apart" in messages, messages
+    for name in P1DB_OUTPUT_POINT:
+        assert name in figures, f"{name} missing although 3 dBm lies in a 1 dB step"
+
+
+def test_p1db_reference_too_close(tmp_path, run_inline):
+    print("p1db: a -12 dBm reference lies only 8.7 dB below the 1 dB point, refused")
+    copy_levels(tmp_path, range(1, 11))
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code != 0, "p1db post passed with a compressed reference"
+    assert "op1db_dbm" not in figures and "ip1db_dbm" not in figures, figures
+    assert "at least 20 dB needed" in messages, messages
+
+
+def test_p1db_coarse_step_at_output_point(tmp_path, run_inline):
+    print("p1db: without the -9 dBm level 3 dBm output lies in a 2 dB step, refused")
+    copy_levels(tmp_path, [0, 1, 2, 4, 5, 6, 7, 8, 9, 10])
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code != 0, "p1db post passed with a 2 dB step at 3 dBm output"
+    for name in P1DB_OUTPUT_POINT:
+        assert name not in figures, f"{name} printed from a 2 dB step"
+    assert figures["op1db_dbm"] == pytest.approx(7.6667, abs=0.01), figures
+    assert "2 dB apart" in messages, messages
+
+
+def test_p1db_garbled_level(tmp_path, run_inline):
+    print("p1db: a level with a spoiled number must fail with no figure")
+    copy_levels(tmp_path, range(11))
+    path = tmp_path / "p1db_4.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[20] = lines[20].replace("e", "x", 1)
+    path.write_text("".join(lines))
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code != 0 and not figures, "p1db post accepted a garbled level"
+    assert "p1db_4.txt:21: a value is not a number" in messages, messages
+
+
+def scaled_s21(folder, factor, above_hz=0.0):
+    """The sp case with S21 multiplied by factor at and above a frequency."""
+    lines = (CASES / "sp" / "sp.s2p").read_text().splitlines(keepends=True)
+    for number, line in enumerate(lines):
+        values = line.split()
+        if line.startswith(("!", "#")) or float(values[0]) < above_hz:
+            continue
+        values[3:5] = [f"{float(value) * factor:e}" for value in values[3:5]]
+        lines[number] = "  ".join(values) + "\n"
+    (folder / "sp.s2p").write_text("".join(lines))
+
+
+def test_sp_gain_above_0db_at_sweep_end(tmp_path, run_inline):
+    print("sp: 20 dB more gain above 5 GHz keeps it above 0 dB at 10 GHz, so band_high_ghz is refused")
+    scaled_s21(tmp_path, 10.0, above_hz=5e9)
+    code, figures, messages = run_inline("sp", tmp_path)
+    assert code != 0, "sp post passed with no upper band edge"
+    assert "band_high_ghz" not in figures, figures
+    assert figures["band_low_ghz"] == pytest.approx(0.934850, abs=1e-5), figures
+    assert "above 0 dB at the end of the sweep" in messages, messages
+
+
+def test_sp_gain_nowhere_above_0db(tmp_path, run_inline):
+    print("sp: 20 dB less gain everywhere leaves no band, refused")
+    scaled_s21(tmp_path, 0.1)
+    code, figures, messages = run_inline("sp", tmp_path)
+    assert code != 0, "sp post passed with no band"
+    for name in ("k_band_min", "mu_band_min", "band_low_ghz", "band_high_ghz"):
+        assert name not in figures, f"{name} printed with no band"
+    assert figures["gain_db"] == pytest.approx(-7.9588, abs=1e-3), figures
+    assert figures["stable_pass"] == 0, figures
 
 
 def test_cases_match_generator(tmp_path):

@@ -19,9 +19,9 @@ def test_reads_ngspice_layout():
     assert network.f[-1] == pytest.approx(0.2e9), "last frequency"
     assert np.allclose(network.z0, 50), "reference resistance"
     assert network.s[0, 0, 0] == pytest.approx(0.6), "S11 of the first row"
-    assert network.s[0, 1, 0] == pytest.approx(3.992107 - 0.2511621j), "S21 of the first row"
+    assert network.s[0, 1, 0] == pytest.approx(0.4625963 - 0.02910409j), "S21 of the first row"
     assert network.s[0, 0, 1] == pytest.approx(9.980267e-03 + 6.279052e-04j), "S12 of the first row"
-    assert network.s[0, 1, 1] == pytest.approx(0.5), "S22 of the first row"
+    assert network.s[0, 1, 1] == pytest.approx(0.9), "S22 of the first row"
 
 
 def test_grid_points():

@@ -61,16 +61,24 @@ def peak_volts(power_dbm, resistance=50.0):
 
 
 def make_sp(folder):
-    """Two-port with S11 rising away from 2.44 GHz and fixed S21, S12 and S22."""
+    """Two-port with a gain peak at 2.44 GHz and S11 rising away from it.
+
+    The gain falls linearly in dB, 8 dB/GHz below 2.44 GHz and 4 dB/GHz
+    above, so it crosses 0 dB at 0.934850 and 5.450300 GHz. S22 rises below
+    0.49 GHz and S12 above 8 GHz, so the least mu and the least K over the
+    sweep lie outside the range where the gain is above 0 dB.
+    """
     frequencies = np.linspace(0.1e9, 10e9, 496)
     offset = (frequencies - 2.44e9) / 40e6
     s11 = np.minimum(0.15 + 0.05 * offset ** 2, 0.6)
+    slope = np.where(frequencies < 2.44e9, 8.0, 4.0)
+    gain_db = 20 * np.log10(4) - slope * abs(frequencies - 2.44e9) / 1e9
     delay = np.exp(-2j * np.pi * frequencies * 100e-12)
     s = np.zeros((len(frequencies), 2, 2), dtype=complex)
     s[:, 0, 0] = s11
-    s[:, 1, 0] = 4 * delay
-    s[:, 0, 1] = 0.01 / delay
-    s[:, 1, 1] = 0.5
+    s[:, 1, 0] = 10 ** (gain_db / 20) * delay
+    s[:, 0, 1] = np.where(frequencies < 8e9, 0.01, 0.3) / delay
+    s[:, 1, 1] = np.where(frequencies < 0.49e9, 0.9, 0.5)
     (folder / "sp").mkdir(exist_ok=True)
     (folder / "sp" / "sp.s2p").write_text(s2p_text("synthetic driver for the post tests", frequencies, s))
     return frequencies, s
@@ -158,14 +166,15 @@ def make_tran(folder, rng):
     write_wrdata(folder / "tran" / "tran.txt", {"time": time, "v(rf_in)": source, "v(rf_out)": output})
 
 
-P1DB_PIN_DBM = [-20, -15, -10, -8, -6, -4, -2, 0]
-P1DB_COMPRESSION_DB = [0, 0, 0.1, 0.3, 0.6, 0.9, 1.3, 2.0]
-P1DB_PDC_MW = [20, 20, 21, 23, 26, 30, 35, 41]
-P1DB_DET_MV = [2, 5, 15, 25, 40, 60, 80, 95]
+# The 0.5 dB level comes last, as the bench runs it.
+P1DB_PIN_DBM = [-30, -12, -10, -9, -8, -6, -4, -3, -2, 0, -3.5]
+P1DB_COMPRESSION_DB = [0, 0, 0.05, 0.1, 0.2, 0.4, 0.8, 1.1, 1.4, 2.0, 0.95]
+P1DB_PDC_MW = [20, 20, 20.5, 21, 22, 24, 27, 30, 33, 40, 28.5]
+P1DB_DET_MV = [0.1, 8, 12, 15, 19, 28, 45, 55, 65, 90, 50]
 
 
 def make_p1db(folder, rng):
-    """Eight drive levels with 12 dB small-signal gain and set compression."""
+    """Eleven drive levels with 12 dB small-signal gain and set compression."""
     target = folder / "p1db"
     target.mkdir(exist_ok=True)
     omega = 2 * np.pi * TONE_HZ
@@ -216,15 +225,15 @@ def make_startup(folder, rng):
 def main(arguments):
     folder = Path(arguments[0]) if arguments else Path(__file__).resolve().parent
     folder.mkdir(parents=True, exist_ok=True)
-    rng = np.random.default_rng(2440)
 
+    # seed each record on its own, so that changing one leaves the others alone
     print(f"writing synthetic records to {folder}")
     frequencies, s = make_sp(folder)
     make_touchstone(folder, frequencies, s)
     make_waveforms(folder)
-    make_tran(folder, rng)
-    make_p1db(folder, rng)
-    make_startup(folder, rng)
+    make_tran(folder, np.random.default_rng(2440))
+    make_p1db(folder, np.random.default_rng(2441))
+    make_startup(folder, np.random.default_rng(2442))
     print("done")
 
 

@@ -26,16 +26,28 @@ Every waveform record is written by ngspice `wrdata` with `set wr_singlescale` a
 
 | Bench | Files | Columns read | Figures |
 | --- | --- | --- | --- |
-| sp | `sp.s2p` | S-parameters, port 1 = rf_in, port 2 = rf_out, 50 ohm | `gain_db`, `s12_db`, `s11_band_db`, `s22_db`, `mu_min`, `mu_prime_min`, `stable_pass`, `k_min` |
+| sp | `sp.s2p` | S-parameters, port 1 = rf_in, port 2 = rf_out, 50 ohm | `gain_db`, `s12_db`, `s11_band_db`, `s22_db`, `mu_min`, `mu_prime_min`, `stable_pass`, `k_min`, `k_band_min`, `mu_band_min`, `band_low_ghz`, `band_high_ghz` |
 | tran | `tran.txt` | `time`, `v(rf_out)` | `pout_dbm`, `gain_db`, `hd2_dbc`, `hd3_dbc` |
 | p1db | `p1db_0.txt`, `p1db_1.txt`, ... | `time`, `v(rf_out)`, `pin_dbm`, `isupply`, `vsupply`, `vdet`, `vdet_ref`, `vds3`, `vgd3` | `gain_ss_db`, `op1db_dbm`, `ip1db_dbm`, `pdc_mw`, `pae_pct`, `det_3dbm_mv`, `vds3_3dbm_v`, `vgd3_3dbm_v`, `vds3_peak_v`, `vgd3_peak_v`, `det_rising` |
 | startup | `startup.txt` | `time`, `v(rf_out)`, `vcm`, `isupply` | `pd_current_ua`, `settle_ns`, `quiet_dbm`, `cm_dbv` |
 
-The sp sweep must run from 0.1 to 10 GHz with 2.40, 2.44 and 2.48 GHz on its grid. The carrier figures are read at 2.44 GHz, `s11_band_db` is the worst over 2.40 to 2.48 GHz and the stability factors are the least over the whole sweep. `stable_pass` is 1 when `mu_min` is at least 1 and `gain_db` is at least 9 dB.
+The sp sweep must run from 0.1 to 10 GHz with 2.40, 2.44 and 2.48 GHz on its grid. The carrier figures are read at 2.44 GHz, `s11_band_db` is the worst over 2.40 to 2.48 GHz and `mu_min`, `mu_prime_min` and `k_min` are the least over the whole sweep. `stable_pass` is 1 when `mu_min` is at least 1 and `gain_db` is at least 9 dB.
+
+At the ends of the sweep mu is close to 1/|S22| of the output transformer, so the post also reports the stability of the band where the circuit has gain. `k_band_min` and `mu_band_min` are the least K and mu over the points where |S21| is above 0 dB. `band_low_ghz` and `band_high_ghz` are the 0 dB crossings of |S21| below and above those points, interpolated linearly in dB between grid points. If the gain rises above 0 dB in more than one stretch, the edges are those of the lowest and the highest stretch and the post says so on stderr. An edge is not printed when the gain is still above 0 dB at that end of the sweep, and none of the four figures is printed when the gain is nowhere above 0 dB. The post then exits non-zero.
 
 Tone figures use exactly the last `CACAO_CYCLES` periods of the record. The ngspice time points are resampled onto a uniform grid by a cubic spline, and the harmonics are taken by a DFT over those whole periods. Power into the load is |V|^2 / (2R) with V the peak amplitude.
 
-In p1db, the small-signal gain is that of the lowest level, and the 1 dB point is interpolated linearly between the two levels that bracket it. `pdc_mw` is the largest supply power from the lowest level up to 3 dBm output, and `pae_pct`, `det_3dbm_mv`, `vds3_3dbm_v` and `vgd3_3dbm_v` are interpolated at 3 dBm output. When no level reaches 3 dBm, these five figures are left out and the post exits non-zero. The cascode peaks are the largest magnitude over the settled cycles of every level.
+In p1db, the small-signal gain `gain_ss_db` is that of the lowest level, and the 1 dB point is interpolated linearly between the two levels that bracket it. Compression is not linear in dB over a wide step, and a reference that is already compressed moves the point, so the post refuses `op1db_dbm` and `ip1db_dbm` unless both rules below hold at the measured point.
+
+| Rule | Limit |
+| --- | --- |
+| lowest level below the input 1 dB point | at least 20 dB |
+| step between the two levels that bracket the 1 dB point | at most 0.5 dB |
+| step between the two levels that bracket 3 dBm output | at most 1 dB |
+
+`pdc_mw` is the largest supply power from the lowest level up to 3 dBm output, and `pae_pct`, `det_3dbm_mv`, `vds3_3dbm_v` and `vgd3_3dbm_v` are interpolated at 3 dBm output. When no level reaches 3 dBm, or the step around it is too wide, these five figures are left out and the post exits non-zero. The cascode peaks are the largest magnitude over the settled cycles of every level. `det_rising` is 1 when the detector reading rises from each level to the next in input power.
+
+The p1db bench chooses its own levels to meet these rules with few runs, because each level is a 33.5 ns transient of about 6 s. It runs -40 dBm as the reference and then 1 dB steps from -20 dBm. It stops once the level has reached -9 dBm, the output 3 dBm and the gain has fallen 1 dB, or after +5 dBm. It then runs a level 0.5 dB below the first one that is 1 dB compressed. It also runs a level 0.5 dB beyond either end of that step whose compression lies within 0.02 dB of 1 dB, so that a slightly different reading in the post still finds a 0.5 dB step around the point. The bench estimates the gain by its own integral over the last 8 cycles, which agrees with the post within 0.001 dB. The cascode peaks therefore belong to the top level, which lies at -9 dBm or one step past the 1 dB point (14 levels up to -9 dBm at tt). The levels are numbered in the order they run, and the post sorts them by input power.
 
 In startup, `pd_current_ua` is the average supply current over the 20 ns before the pd edge. `settle_ns` runs from the edge until the supply current stays within 2 % of its average over the last 100 ns of the record. A current that never settles gives the record length past the edge. `quiet_dbm` (into 50 ohm) and `cm_dbv` (RMS) are the largest spectral lines over the last 400 ns with a Hann window, DC excluded. That window must start after the edge.
 
