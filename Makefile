@@ -7,7 +7,7 @@ BENCHES := sp core tran startup p1db
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest signoff worth plots lock clean
+.PHONY: setup tools typical test pytest signoff worth overdrive plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -45,6 +45,15 @@ signoff:
 worth: setup
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim signoff/cacao_drive.toml worth --corner $$corner --samples 0 | head -1 || exit 1; \
+	done
+
+# Supply current, cascode stress and recovery under +10 dBm overdrive, every corner
+overdrive: setup
+	@set -o pipefail; mkdir -p build/overdrive; rm -f build/overdrive/figures.txt; \
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	  echo "== overdrive at $$corner"; \
+	  signoff sim signoff/cacao_drive.toml overdrive --corner $$corner --samples 0 \
+	    --out build/overdrive/$$corner | tee -a build/overdrive/figures.txt || exit 1; \
 	done
 
 # Datasheet plots from the last whole signoff run

@@ -4,6 +4,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,8 +12,9 @@ from .compression import (compression_point, largest_up_to_output, small_signal_
                           sorted_levels, value_at_output)
 from .errors import MeasurementError
 from .records import read_wrdata
-from .settling import settle_time, window_average
-from .tone import cycle_average, cycle_peak, dbm50, dbv, harmonics, largest_line, power_dbm
+from .settling import recovery_time, settle_time, window_average
+from .tone import (cycle_amplitudes, cycle_average, cycle_peak, dbm50, dbv, harmonics, largest_line,
+                   power_dbm)
 
 DEFAULTS = {
     "TONE_HZ": 2.44e9,
@@ -227,6 +229,78 @@ def post_p1db(folder, drive):
     return figures
 
 
+class Overdrive(NamedTuple):
+    small_v: float
+    large_v: float
+    rise_start: float
+    hold_start: float
+    hold_end: float
+    fall_end: float
+
+
+def overdrive_edges(path, time, envelope):
+    """Levels and edges of the one overdrive pulse in a tone envelope."""
+    small, large = float(envelope[0]), float(np.max(envelope))
+    if not large > 1.5 * small > 0:
+        raise MeasurementError(f"{path}: the envelope holds no overdrive pulse")
+    raised = np.flatnonzero(envelope > small * (1 + ENVELOPE_TOLERANCE))
+    if raised.size != raised[-1] - raised[0] + 1:
+        raise MeasurementError(f"{path}: the envelope falls back to its small level within the overdrive")
+    if raised[-1] == len(time) - 1:
+        raise MeasurementError(f"{path}: the drive never falls back to its small level")
+    if np.any(abs(envelope[raised[-1] + 1:] - small) > small * ENVELOPE_TOLERANCE):
+        raise MeasurementError(f"{path}: the envelope does not return to its first level")
+    hold = np.flatnonzero(envelope >= large * (1 - ENVELOPE_TOLERANCE))
+    return Overdrive(small, large, float(time[raised[0] - 1]), float(time[hold[0]]),
+                     float(time[hold[-1]]), float(time[raised[-1] + 1]))
+
+
+def post_overdrive(folder, drive):
+    figures = Figures()
+    path = folder / "overdrive.txt"
+    record = read_wrdata(path, required=["v(rf_out)", "envelope", "isupply", "vds3"])
+    time, output, current = record["time"], record["v(rf_out)"], record["isupply"]
+    tone, cycles, load = drive["TONE_HZ"], drive["CYCLES"], drive["LOAD_OHM"]
+    span = cycles / tone
+    edges = overdrive_edges(path, time, record["envelope"])
+    note(f"overdrive: {path}, {available_dbm(edges.small_v):.2f} dBm then {available_dbm(edges.large_v):.2f} dBm "
+         f"from {edges.rise_start * 1e9:.4g} to {edges.fall_end * 1e9:.4g} ns")
+    if edges.hold_end - span < edges.hold_start:
+        raise MeasurementError(f"{path}: the overdrive holds for less than {cycles} cycles")
+
+    # measure the small tone before the overdrive
+    before = cycle_amplitudes(time, output, tone, edges.rise_start - span, cycles)
+    reference = float(np.mean(before))
+    figures.add("idd_ma", 1e3 * window_average(time, current, edges.rise_start - span, edges.rise_start))
+
+    # measure the settled overdrive
+    figures.add("idd_overdrive_ma", 1e3 * window_average(time, current, edges.hold_end - span, edges.hold_end))
+    during = cycle_amplitudes(time, output, tone, edges.hold_end - span, cycles)
+    figures.add("pout_overdrive_dbm", power_dbm(np.mean(during), load))
+    stretch = (time >= edges.rise_start) & (time <= edges.fall_end)
+    figures.add("vds3_overdrive_peak_v", np.max(record["vds3"][stretch]))
+
+    # time the recovery of the small tone
+    count = int(np.floor((time[-1] - edges.fall_end) * tone - 1e-6))
+    after = cycle_amplitudes(time, output, tone, edges.fall_end, count)
+    note(f"overdrive: {count} cycles after the drive falls back, the first "
+         f"{db20(after[0] / reference):.3f} dB from the {power_dbm(reference, load):.3f} dBm before it")
+    try:
+        figures.add("recovery_ns", 1e9 * recovery_time(after, reference, 1 / tone, RECOVERY_DB, cycles))
+    except MeasurementError as error:
+        figures.fail("recovery_ns", error)
+    return figures
+
+
+def available_dbm(amplitude):
+    """Available power of a source of open-circuit peak amplitude from 50 ohm."""
+    return float(10 * np.log10(amplitude ** 2 / (8 * 50) / 1e-3))
+
+
+ENVELOPE_TOLERANCE = 1e-6
+RECOVERY_DB = 0.1
+
+
 def post_startup(folder, drive):
     figures = Figures()
     path = folder / "startup.txt"
@@ -271,7 +345,8 @@ def resolved(peak, what):
 
 QUIET_FLOOR_V = 1e-12
 
-BENCHES = {"sp": post_sp, "tran": post_tran, "p1db": post_p1db, "startup": post_startup}
+BENCHES = {"sp": post_sp, "tran": post_tran, "p1db": post_p1db, "startup": post_startup,
+           "overdrive": post_overdrive}
 
 
 def main(arguments=None):

@@ -52,3 +52,26 @@ def settle_time(time, values, edge, final_window, tolerance=0.02):
 
     crossing = times[last] + (times[last + 1] - times[last]) * excess[last] / (excess[last] - excess[last + 1])
     return Settling(float(crossing - edge), True, final)
+
+
+def recovery_time(amplitudes, reference, period, tolerance_db, settled_cycles):
+    """Time from the first cycle until the amplitudes stay within tolerance_db of reference.
+
+    amplitudes holds one value per whole cycle of length period. The time is
+    the end of the last cycle outside the tolerance, or 0 when none is. The
+    last settled_cycles cycles must all lie inside it, to show that the
+    amplitude stays there.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size < settled_cycles or reference <= 0 or np.any(amplitudes <= 0):
+        raise MeasurementError(
+            f"{amplitudes.size} cycles of positive amplitude needed, at least {settled_cycles} asked")
+    deviation = abs(20 * np.log10(amplitudes / reference))
+    outside = np.flatnonzero(deviation > tolerance_db)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= amplitudes.size - settled_cycles:
+        raise MeasurementError(
+            f"amplitude is still {deviation[outside[-1]]:.3f} dB from its reference in cycle "
+            f"{outside[-1] + 1} of {amplitudes.size}, within the last {settled_cycles}")
+    return float((outside[-1] + 1) * period)

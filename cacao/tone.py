@@ -115,3 +115,26 @@ def largest_line(time, values, start, stop):
     # Skip bins 0 and 1 because they hold the Hann main lobe of DC.
     line = 2 + int(np.argmax(peaks[2:]))
     return line / (stop - start), float(peaks[line])
+
+
+def cycle_amplitudes(time, values, frequency, start, count):
+    """Peak amplitude of the fundamental over each of count whole cycles from start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if count < 1 or int(count) != count:
+        raise MeasurementError(f"cycle count {count} is not a positive whole number")
+    count = int(count)
+    stop = start + count / frequency
+    time, values = window_record(time, values, start, stop)
+
+    # refuse a record too coarse to carry the tone
+    points = np.count_nonzero((time >= start) & (time <= stop))
+    if points < MIN_POINTS_PER_CYCLE * count:
+        raise MeasurementError(
+            f"only {points} time points in {count} cycles from {start * 1e9:.4g} ns, "
+            f"{MIN_POINTS_PER_CYCLE * count} needed")
+
+    # take one DFT bin per cycle
+    grid, samples = resample(time, values, start, stop, count * SAMPLES_PER_CYCLE)
+    rotation = np.exp(-2j * np.pi * np.arange(SAMPLES_PER_CYCLE) / SAMPLES_PER_CYCLE)
+    return 2 * abs(samples.reshape(count, SAMPLES_PER_CYCLE) @ rotation) / SAMPLES_PER_CYCLE

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from cacao.post import main
@@ -54,6 +55,13 @@ EXPECTED = {
         "settle_ns": (156.44, 0.05),
         "quiet_dbm": (-70.0, 0.05),
         "cm_dbv": (-70.0, 0.05),
+    },
+    "overdrive": {
+        "idd_ma": (15.0, 0.01),
+        "idd_overdrive_ma": (36.0, 0.01),
+        "pout_overdrive_dbm": (12.2789, 0.005),
+        "vds3_overdrive_peak_v": (4.5, 0.01),
+        "recovery_ns": (17 / 2.44, 0.01),
     },
 }
 
@@ -233,6 +241,35 @@ def test_sp_gain_nowhere_above_0db(tmp_path, run_inline):
         assert name not in figures, f"{name} printed with no band"
     assert figures["gain_db"] == pytest.approx(-7.9588, abs=1e-3), figures
     assert figures["stable_pass"] == 0, figures
+
+
+def edited_overdrive(folder, column, edit):
+    """The overdrive case with one column changed row by row through edit(time, value)."""
+    lines = (CASES / "overdrive" / "overdrive.txt").read_text().splitlines(keepends=True)
+    position = lines[0].split().index(column)
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[position] = f"{edit(float(row[0]), float(row[position])):.8e}"
+    (folder / "overdrive.txt").write_text(lines[0] + "".join(" ".join(row) + "\n" for row in rows))
+
+
+def test_overdrive_not_recovered(tmp_path, run_inline):
+    print("overdrive: a tone 0.26 dB low over the last 10 cycles is not recovered, refused")
+    end = 72 / 2.44e9
+    edited_overdrive(tmp_path, "v(rf_out)", lambda time, value: value * (0.97 if time > end - 10 / 2.44e9 else 1))
+    code, figures, messages = run_inline("overdrive", tmp_path)
+    assert code != 0, "overdrive post passed without a recovery"
+    assert "recovery_ns" not in figures, figures
+    assert figures["idd_overdrive_ma"] == pytest.approx(36.0, abs=0.01), figures
+    assert "recovery_ns not measured" in messages, messages
+
+
+def test_overdrive_without_pulse(tmp_path, run_inline):
+    print("overdrive: a record whose drive never rises must fail with no figure")
+    edited_overdrive(tmp_path, "envelope", lambda time, value: np.sqrt(8 * 50 * 1e-5))
+    code, figures, messages = run_inline("overdrive", tmp_path)
+    assert code != 0 and not figures, "overdrive post accepted a record with no overdrive"
+    assert "no overdrive pulse" in messages, messages
 
 
 def test_cases_match_generator(tmp_path):

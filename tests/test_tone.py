@@ -7,7 +7,7 @@ import pytest
 
 from cacao.errors import MeasurementError
 from cacao.records import read_wrdata
-from cacao.tone import cycle_average, dbm50, dbv, harmonics, largest_line, power_dbm
+from cacao.tone import cycle_amplitudes, cycle_average, dbm50, dbv, harmonics, largest_line, power_dbm
 
 CASES = Path(__file__).resolve().parent / "cases"
 TONE_HZ = 2.44e9
@@ -49,6 +49,25 @@ def test_record_too_short():
     time = uneven_time(6 * PERIOD, PERIOD / 40, seed=2)
     with pytest.raises(MeasurementError, match="shorter than 8 cycles"):
         harmonics(time, np.sin(2 * np.pi * TONE_HZ * time), TONE_HZ, cycles=8)
+
+
+def test_cycle_amplitudes():
+    print("a tone that doubles at cycle 5 and halves at cycle 8, with offset and third harmonic")
+    time = uneven_time(12 * PERIOD, PERIOD / 40, seed=3)
+    omega = 2 * np.pi * TONE_HZ
+    amplitude = np.select([time < 5 * PERIOD, time < 8 * PERIOD], [0.2, 0.4], 0.1)
+    values = 0.5 + amplitude * (np.sin(omega * time) + 0.1 * np.sin(3 * omega * time))
+    found = cycle_amplitudes(time, values, TONE_HZ, 2 * PERIOD, 8)
+    print(f"amplitudes {np.round(found, 4)}")
+    expected = [0.2, 0.2, 0.2, 0.4, 0.4, 0.4, 0.1, 0.1]
+    assert found == pytest.approx(expected, abs=2e-3), "one amplitude per cycle"
+
+    print("refusing cycles past the end of the record and a record too coarse")
+    with pytest.raises(MeasurementError, match="not inside the record"):
+        cycle_amplitudes(time, values, TONE_HZ, 5 * PERIOD, 8)
+    coarse = np.linspace(0, 12 * PERIOD, 50)
+    with pytest.raises(MeasurementError, match="time points in 8 cycles"):
+        cycle_amplitudes(coarse, np.sin(omega * coarse), TONE_HZ, 2 * PERIOD, 8)
 
 
 def test_largest_line():

@@ -199,6 +199,40 @@ def make_p1db(folder, rng):
         })
 
 
+# Amplitude steps of the small tone after the overdrive, in dB, one per cycle.
+# The last one beyond 0.1 dB is cycle 16, so the tone is back after 17 cycles.
+RECOVERY_STEPS_DB = [-3.0] * 5 + [-1.0] * 5 + [-0.3] * 5 + [0.05, -0.2] + [0.03, -0.03] * 11 + [0.03]
+
+
+def make_overdrive(folder, rng):
+    """Tone of 0.28 V, 1.3 V during an overdrive from cycle 12 to 32, then back in steps."""
+    rise, hold, hold_end, fall = 12 * PERIOD, 14 * PERIOD, 30 * PERIOD, 32 * PERIOD
+    stop = fall + len(RECOVERY_STEPS_DB) * PERIOD
+    time = uneven_time(rng, stop, PERIOD / 16, marks=[rise, hold, hold_end, fall])
+    omega = 2 * np.pi * TONE_HZ
+
+    # drive envelope with 2-cycle ramps
+    small, large = np.sqrt(8 * 50 * 1e-5), 2.0
+    envelope = np.interp(time, [0, rise, hold, hold_end, fall, stop], [small, small, large, large, small, small])
+
+    # output amplitude, stepped once per cycle after the fall
+    cycle = np.clip(np.floor((time - fall) / PERIOD).astype(int), 0, len(RECOVERY_STEPS_DB) - 1)
+    recovery = 0.28 * 10 ** (np.array(RECOVERY_STEPS_DB)[cycle] / 20)
+    amplitude = np.interp(time, [0, rise, hold, hold_end, fall], [0.28, 0.28, 1.3, 1.3, 0.28])
+    amplitude = np.where(time >= fall, recovery, amplitude)
+    output = amplitude * np.sin(omega * time)
+
+    # supply current with ripple, and cascode swing with a spike after the fall
+    current = np.interp(time, [0, rise, hold, hold_end, fall], [15e-3, 15e-3, 36e-3, 36e-3, 15e-3])
+    current = current * (1 + 0.1 * np.cos(2 * omega * time))
+    vds3 = 1.5 + 3.0 * amplitude / 1.3 * np.sin(omega * time + 0.3)
+    vds3 = vds3 + 4.0 * np.exp(-((time - fall - 3 * PERIOD) / (0.2 * PERIOD)) ** 2)
+
+    (folder / "overdrive").mkdir(exist_ok=True)
+    write_wrdata(folder / "overdrive" / "overdrive.txt",
+                 {"time": time, "v(rf_out)": output, "envelope": envelope, "isupply": current, "vds3": vds3})
+
+
 def make_startup(folder, rng):
     """Power-up at 100 ns with a 40 ns supply rise and -70 dBm and -70 dBV lines."""
     edge = 100e-9
@@ -234,6 +268,7 @@ def main(arguments):
     make_tran(folder, np.random.default_rng(2440))
     make_p1db(folder, np.random.default_rng(2441))
     make_startup(folder, np.random.default_rng(2442))
+    make_overdrive(folder, np.random.default_rng(2443))
     print("done")
 
 
