@@ -23,7 +23,10 @@ save v(rf_out) v(vdd) i(vsupply) v(det) v(det_ref) v(xdut.drain_p) v(xdut.xcore.
 * sweep state
 * Every vector that the loop carries from level to level is made here, ahead
 * of the first tran, because a vector made in one tran plot is not seen from
-* the next one.
+* the next one. Comparisons are written gt, lt, ge and eq, because ngspice
+* reads > and < in a let line as output redirection. The stage is 0 on the
+* grid, 1 for the 0.5 dB level, 2 and 3 for the guard levels below and above
+* it, and 4 when the sweep is done.
 let index = 0
 let level = -40
 let stage = 0

@@ -50,7 +50,7 @@ In p1db, the small-signal gain `gain_ss_db` is that of the lowest level, and the
 
 The p1db bench chooses its own levels to meet these rules with few runs, because every level is a 33.5 ns transient from a fresh operating point. It runs -40 dBm as the reference and then 1 dB steps from -20 dBm. It stops once the level has reached -9 dBm, the output 3 dBm and the gain has fallen 1 dB, or after +5 dBm, so the cascode peaks belong to that top level. It then runs a level 0.5 dB below the first one that is 1 dB compressed. It also runs a level 0.5 dB beyond either end of that step whose compression lies within 0.02 dB of 1 dB, so that a slightly different reading in the post still finds a 0.5 dB step around the point. The bench estimates the gain by its own integral over the last 8 cycles. The levels are numbered in the order they run, and the post sorts them by input power.
 
-A `signoff sim` run of the p1db bench on the schematic at tt stopped at -9 dBm after 14 levels and took 91 s on one core, and the gain estimates of the bench agreed with the post within 0.001 dB.
+A `signoff sim` run of the p1db bench on the schematic at tt stopped at -9 dBm after 14 levels and took about 90 s on one core, and the gain estimates of the bench agreed with the post within 0.001 dB.
 
 In startup, `pd_current_ua` is the average supply current over the 20 ns before the pd edge. `settle_ns` runs from the edge until the supply current stays within 2 % of its average over the last 100 ns of the record. A current that never settles gives the record length past the edge. `quiet_dbm` (into 50 ohm) and `cm_dbv` (RMS) are the largest spectral lines over the last 400 ns with a Hann window, DC excluded. That window must start after the edge.
 
