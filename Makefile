@@ -7,7 +7,7 @@ BENCHES := sp core tran startup p1db
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest layout signoff worth crossings cmloop offset plots lock clean
+.PHONY: setup tools typical test pytest layout signoff worth overdrive crossings cmloop offset plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -87,6 +87,15 @@ offset: setup layout
 	  echo "== $$command"; \
 	  $$command --out build/charac/offset/$$corner || exit 1; \
 	  awk -v expected=100 -f benches/largest_offset.awk build/charac/offset/$$corner/spec/values.csv || exit 1; \
+	done
+
+# Supply current, cascode stress and recovery under +10 dBm overdrive, every corner
+overdrive: setup layout
+	@set -o pipefail; mkdir -p build/overdrive; rm -f build/overdrive/figures.txt; \
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	  echo "== overdrive at $$corner"; \
+	  signoff sim signoff/cacao_drive.toml overdrive --corner $$corner --samples 0 \
+	    --out build/overdrive/$$corner | tee -a build/overdrive/figures.txt || exit 1; \
 	done
 
 # Datasheet plots from the last whole signoff run

@@ -61,16 +61,24 @@ def peak_volts(power_dbm, resistance=50.0):
 
 
 def make_sp(folder):
-    """Two-port with S11 rising away from 2.44 GHz and fixed S21, S12 and S22."""
+    """Two-port with a gain peak at 2.44 GHz and S11 rising away from it.
+
+    The gain falls linearly in dB, 8 dB/GHz below 2.44 GHz and 4 dB/GHz
+    above, so it crosses 0 dB at 0.934850 and 5.450300 GHz. S22 rises below
+    0.49 GHz and S12 above 8 GHz, so the least mu and the least K over the
+    sweep lie outside the range where the gain is above 0 dB.
+    """
     frequencies = np.linspace(0.1e9, 10e9, 496)
     offset = (frequencies - 2.44e9) / 40e6
     s11 = np.minimum(0.15 + 0.05 * offset ** 2, 0.6)
+    slope = np.where(frequencies < 2.44e9, 8.0, 4.0)
+    gain_db = 20 * np.log10(4) - slope * abs(frequencies - 2.44e9) / 1e9
     delay = np.exp(-2j * np.pi * frequencies * 100e-12)
     s = np.zeros((len(frequencies), 2, 2), dtype=complex)
     s[:, 0, 0] = s11
-    s[:, 1, 0] = 4 * delay
-    s[:, 0, 1] = 0.01 / delay
-    s[:, 1, 1] = 0.5
+    s[:, 1, 0] = 10 ** (gain_db / 20) * delay
+    s[:, 0, 1] = np.where(frequencies < 8e9, 0.01, 0.3) / delay
+    s[:, 1, 1] = np.where(frequencies < 0.49e9, 0.9, 0.5)
     (folder / "sp").mkdir(exist_ok=True)
     (folder / "sp" / "sp.s2p").write_text(s2p_text("synthetic driver for the post tests", frequencies, s))
     return frequencies, s
@@ -158,14 +166,15 @@ def make_tran(folder, rng):
     write_wrdata(folder / "tran" / "tran.txt", {"time": time, "v(rf_in)": source, "v(rf_out)": output})
 
 
-P1DB_PIN_DBM = [-20, -15, -10, -8, -6, -4, -2, 0]
-P1DB_COMPRESSION_DB = [0, 0, 0.1, 0.3, 0.6, 0.9, 1.3, 2.0]
-P1DB_PDC_MW = [20, 20, 21, 23, 26, 30, 35, 41]
-P1DB_DET_MV = [2, 5, 15, 25, 40, 60, 80, 95]
+# The 0.5 dB level comes last, as the bench runs it.
+P1DB_PIN_DBM = [-30, -12, -10, -9, -8, -6, -4, -3, -2, 0, -3.5]
+P1DB_COMPRESSION_DB = [0, 0, 0.05, 0.1, 0.2, 0.4, 0.8, 1.1, 1.4, 2.0, 0.95]
+P1DB_PDC_MW = [20, 20, 20.5, 21, 22, 24, 27, 30, 33, 40, 28.5]
+P1DB_DET_MV = [0.1, 8, 12, 15, 19, 28, 45, 55, 65, 90, 50]
 
 
 def make_p1db(folder, rng):
-    """Eight drive levels with 12 dB small-signal gain and set compression."""
+    """Eleven drive levels with 12 dB small-signal gain and set compression."""
     target = folder / "p1db"
     target.mkdir(exist_ok=True)
     omega = 2 * np.pi * TONE_HZ
@@ -188,6 +197,40 @@ def make_p1db(folder, rng):
             "vds3": 1.1 + swing,
             "vgd3": -0.4 - swing,
         })
+
+
+# Amplitude steps of the small tone after the overdrive, in dB, one per cycle.
+# The last one beyond 0.1 dB is cycle 16, so the tone is back after 17 cycles.
+RECOVERY_STEPS_DB = [-3.0] * 5 + [-1.0] * 5 + [-0.3] * 5 + [0.05, -0.2] + [0.03, -0.03] * 11 + [0.03]
+
+
+def make_overdrive(folder, rng):
+    """Tone of 0.28 V, 1.3 V during an overdrive from cycle 12 to 32, then back in steps."""
+    rise, hold, hold_end, fall = 12 * PERIOD, 14 * PERIOD, 30 * PERIOD, 32 * PERIOD
+    stop = fall + len(RECOVERY_STEPS_DB) * PERIOD
+    time = uneven_time(rng, stop, PERIOD / 16, marks=[rise, hold, hold_end, fall])
+    omega = 2 * np.pi * TONE_HZ
+
+    # drive envelope with 2-cycle ramps
+    small, large = np.sqrt(8 * 50 * 1e-5), 2.0
+    envelope = np.interp(time, [0, rise, hold, hold_end, fall, stop], [small, small, large, large, small, small])
+
+    # output amplitude, stepped once per cycle after the fall
+    cycle = np.clip(np.floor((time - fall) / PERIOD).astype(int), 0, len(RECOVERY_STEPS_DB) - 1)
+    recovery = 0.28 * 10 ** (np.array(RECOVERY_STEPS_DB)[cycle] / 20)
+    amplitude = np.interp(time, [0, rise, hold, hold_end, fall], [0.28, 0.28, 1.3, 1.3, 0.28])
+    amplitude = np.where(time >= fall, recovery, amplitude)
+    output = amplitude * np.sin(omega * time)
+
+    # supply current with ripple, and cascode swing with a spike after the fall
+    current = np.interp(time, [0, rise, hold, hold_end, fall], [15e-3, 15e-3, 36e-3, 36e-3, 15e-3])
+    current = current * (1 + 0.1 * np.cos(2 * omega * time))
+    vds3 = 1.5 + 3.0 * amplitude / 1.3 * np.sin(omega * time + 0.3)
+    vds3 = vds3 + 4.0 * np.exp(-((time - fall - 3 * PERIOD) / (0.2 * PERIOD)) ** 2)
+
+    (folder / "overdrive").mkdir(exist_ok=True)
+    write_wrdata(folder / "overdrive" / "overdrive.txt",
+                 {"time": time, "v(rf_out)": output, "envelope": envelope, "isupply": current, "vds3": vds3})
 
 
 def make_startup(folder, rng):
@@ -216,15 +259,16 @@ def make_startup(folder, rng):
 def main(arguments):
     folder = Path(arguments[0]) if arguments else Path(__file__).resolve().parent
     folder.mkdir(parents=True, exist_ok=True)
-    rng = np.random.default_rng(2440)
 
+    # seed each record on its own, so that changing one leaves the others alone
     print(f"writing synthetic records to {folder}")
     frequencies, s = make_sp(folder)
     make_touchstone(folder, frequencies, s)
     make_waveforms(folder)
-    make_tran(folder, rng)
-    make_p1db(folder, rng)
-    make_startup(folder, rng)
+    make_tran(folder, np.random.default_rng(2440))
+    make_p1db(folder, np.random.default_rng(2441))
+    make_startup(folder, np.random.default_rng(2442))
+    make_overdrive(folder, np.random.default_rng(2443))
     print("done")
 
 
