@@ -42,6 +42,10 @@ class Figures:
     def fail(self, name, reason):
         self.problems.append(f"{name} not measured: {reason}")
 
+    def omit(self, name, reason):
+        """Leave out a descriptive figure that the record does not define, and say why."""
+        note(f"{name} left out: {reason}")
+
 
 def note(message):
     print(f"post: {message}", file=sys.stderr)
@@ -107,10 +111,12 @@ def post_sp(folder, drive):
     figures.add("k_min", np.min(rollett_k(s[sweep])))
 
     # find the least stability factors where the gain is above 0 dB
+    # A band that is empty or runs off the sweep leaves these figures undefined.
+    # They gate nothing, so they are left out without voiding the bench's rows.
     band = gain_band(frequency[sweep], db20(s[sweep, 1, 0]))
     if band.stretches == 0:
         for name in ("k_band_min", "mu_band_min", "band_low_ghz", "band_high_ghz"):
-            figures.fail(name, "the gain is nowhere above 0 dB")
+            figures.omit(name, "the gain is nowhere above 0 dB")
         return figures
     if band.stretches > 1:
         note(f"sp: the gain is above 0 dB in {band.stretches} separate stretches")
@@ -123,7 +129,7 @@ def post_sp(folder, drive):
     figures.add("mu_band_min", np.min(mu_band))
     for name, edge, end in (("band_low_ghz", band.low_hz, "start"), ("band_high_ghz", band.high_hz, "end")):
         if edge is None:
-            figures.fail(name, f"the gain is still above 0 dB at the {end} of the sweep")
+            figures.omit(name, f"the gain is still above 0 dB at the {end} of the sweep")
         else:
             figures.add(name, edge / 1e9)
     return figures

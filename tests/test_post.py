@@ -223,20 +223,21 @@ def scaled_s21(folder, factor, above_hz=0.0):
 
 
 def test_sp_gain_above_0db_at_sweep_end(tmp_path, run_inline):
-    print("sp: 20 dB more gain above 5 GHz keeps it above 0 dB at 10 GHz, so band_high_ghz is refused")
+    print("sp: 20 dB more gain above 5 GHz keeps it above 0 dB at 10 GHz, so band_high_ghz is left out")
     scaled_s21(tmp_path, 10.0, above_hz=5e9)
     code, figures, messages = run_inline("sp", tmp_path)
-    assert code != 0, "sp post passed with no upper band edge"
+    assert code == 0, "sp post voided its rows for a missing band edge"
     assert "band_high_ghz" not in figures, figures
     assert figures["band_low_ghz"] == pytest.approx(0.934850, abs=1e-5), figures
     assert "above 0 dB at the end of the sweep" in messages, messages
 
 
 def test_sp_gain_nowhere_above_0db(tmp_path, run_inline):
-    print("sp: 20 dB less gain everywhere leaves no band, refused")
+    print("sp: 20 dB less gain everywhere leaves no band, so the band figures are left out")
     scaled_s21(tmp_path, 0.1)
     code, figures, messages = run_inline("sp", tmp_path)
-    assert code != 0, "sp post passed with no band"
+    assert code == 0, "sp post voided its rows for an empty band"
+    assert "nowhere above 0 dB" in messages, messages
     for name in ("k_band_min", "mu_band_min", "band_low_ghz", "band_high_ghz"):
         assert name not in figures, f"{name} printed with no band"
     assert figures["gain_db"] == pytest.approx(-7.9588, abs=1e-3), figures

@@ -6,7 +6,7 @@ The cacao package turns the files that the cacao-drive benches write into the fi
 SIGNOFF_DIR=run/folder python3 -m cacao.post tran
 ```
 
-The post reads the files in `SIGNOFF_DIR`, prints progress on stderr and prints one line `name = number` per figure on stdout. A figure that cannot be measured is never printed, and the exit status is then non-zero. A missing file, a missing column, a value that is not finite or a record too short for the cycles asked stops the whole bench.
+The post reads the files in `SIGNOFF_DIR`, prints progress on stderr and prints one line `name = number` per figure on stdout. A figure that cannot be measured is never printed, and the exit status is then non-zero (the in-band figures of sp are the one exception, below). A missing file, a missing column, a value that is not finite or a record too short for the cycles asked stops the whole bench.
 
 ## Settings
 
@@ -34,7 +34,7 @@ Every waveform record is written by ngspice `wrdata` with `set wr_singlescale` a
 
 The sp sweep must run from 0.1 to 10 GHz with 2.40, 2.44 and 2.48 GHz on its grid. The carrier figures are read at 2.44 GHz, `s11_band_db` is the worst over 2.40 to 2.48 GHz and `mu_min`, `mu_prime_min` and `k_min` are the least over the whole sweep. `stable_pass` is 1 when `mu_min` is at least 1 and `gain_db` is at least 9 dB.
 
-At the ends of the sweep mu is close to 1/|S22| of the output transformer, so the post also reports the stability of the band where the circuit has gain. `k_band_min` and `mu_band_min` are the least K and mu over the points where |S21| is above 0 dB. `band_low_ghz` and `band_high_ghz` are the 0 dB crossings of |S21| below and above those points, interpolated linearly in dB between grid points. If the gain rises above 0 dB in more than one stretch, the edges are those of the lowest and the highest stretch and the post says so on stderr. An edge is not printed when the gain is still above 0 dB at that end of the sweep, and none of the four figures is printed when the gain is nowhere above 0 dB. The post then exits non-zero.
+At the ends of the sweep mu is close to 1/|S22| of the output transformer, so the post also reports the stability of the band where the circuit has gain. `k_band_min` and `mu_band_min` are the least K and mu over the points where |S21| is above 0 dB. `band_low_ghz` and `band_high_ghz` are the 0 dB crossings of |S21| below and above those points, interpolated linearly in dB between grid points. If the gain rises above 0 dB in more than one stretch, the edges are those of the lowest and the highest stretch and the post says so on stderr. An edge is not printed when the gain is still above 0 dB at that end of the sweep, and none of the four figures is printed when the gain is nowhere above 0 dB. The post says so on stderr and still exits zero, because these four figures gate nothing and a failed post would void the bench's locked rows (a circuit fault that kills the gain must still be read as a gain of, say, -47 dB).
 
 Tone figures use exactly the last `CACAO_CYCLES` periods of the record. The ngspice time points are resampled onto a uniform grid by a cubic spline, and the harmonics are taken by a DFT over those whole periods. Power into the load is |V|^2 / (2R) with V the peak amplitude.
 
