@@ -99,8 +99,9 @@ overdrive: setup layout
 	done
 
 # Datasheet plots from the last whole signoff run
-plots: setup
+plots: setup layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) layout/plot.py
 
 lock:
 	signoff lock

@@ -67,7 +67,7 @@ for name in $cases; do
         awk -F'|' '{ printf "%-7s %-28s %s\n", $1, $2, $3 }'
     case $name in
         *_k0.5 | *_lrf1n)
-            label=$(sed -n 's/^sp \([^:]*\): .*/\1/p' "$log")
+            label=$(sed -n 's/^sp \([^:]*\): .*/\1/p' "$log" | head -n 1)
             label=${label:-$name}
             printf '%-7s %-28s %s\n' core "$label" "not run, the core bench holds no package" ;;
     esac

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below
 was worked as a concrete failing case, then fixed in the plan. The last column names the bench
 or run that covers it. Unless a row says otherwise, that run is ``signoff run
-signoff/cacao_drive.toml`` on the schematic at all four corners, and the README and the datasheet
-give its figures.
+signoff/cacao_drive.toml`` at all four corners, on the package model with driver_core extracted,
+and the README and the datasheet give its figures.
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +149,96 @@ A second reading of the plan and the specification found three more cases.
        detector_level (at least 50 mV at 3 dBm output) and detector_rising hold it at every
        corner.
      - detector_level and detector_rising (p1db bench): 123 to 146 mV, rising at every corner
+
+Package revision
+----------------
+
+Short trials of the first circuit, run outside CI, found R18 to R23. The plan was revised with
+three ground returns and a package model in every bench, and a reviewer who had no part in it
+found R24 to R30 in the revision. Unless a row says otherwise, the run that covers it is
+``signoff run`` of both configurations, with driver_core from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With one vss for the whole IP, a bond wire of 0.1 nH takes mu to 0.96 at ff_cold, and
+       0.3 nH takes S12 to -30.2 dB at ss_cold and mu below 1 at every corner.
+     - serious
+     - Three ground pins (vss, vss_in, vss_out), the package model in every bench, and the
+       balun's bias decoupling returned to vss_in.
+     - every locked row, run on the package. The single-ground case is in the design failures
+   * - R19
+     - The P1dB extractor reads 0.1 to 0.5 dB high, because its reference level is already
+       compressed and it interpolates across 2 dB steps.
+     - serious
+     - Reference at -40 dBm, 1 dB steps from -20 dBm and a 0.5 dB step at the 1 dB point. The
+       post refuses a point that misses these rules.
+     - pytest (Rapp and Saleh curves on the bench's levels, within 0.05 dB); spec:op1db
+   * - R20
+     - With k = 0.5 between the ground wires, mu falls to 0.91 at ss_cold and 0.79 at ff_cold.
+     - serious
+     - The balun's bias lines decoupled to its own ground. The gain spread was not changed.
+     - project row mu_coupled (k = 0.5, every corner); make crossings
+   * - R21
+     - The least mu over the sweep is about 1/abs(S22) of the passive transformer and says
+       nothing of the active circuit.
+     - minor
+     - The sp post also gives the least K and mu where the gain is above 0 dB.
+     - sp bench figures k_band_min and mu_band_min, in the datasheet
+   * - R22
+     - Cn five times too large leaves every small-signal row met, so its worth is unproven.
+     - minor
+     - None needed. The worth bench reports gain, S12 and input capacitance with and without Cn.
+     - make worth (schematic core), on the package and on an ideal ground
+   * - R23
+     - Vds of M3 reaches 1.9 to 2.2 V at 3 dBm output on a 1.8 V device.
+     - minor
+     - Stated in the datasheet against the rating, with the overdrive case.
+     - p1db figures vds3_3dbm_v and vgd3_3dbm_v; make overdrive
+   * - R24
+     - Block benches cannot see the loop through the grounds, which moves the gain by about
+       0.7 dB at ff_cold.
+     - serious
+     - Block benches keep their ground pins, and the model joins them through the package.
+     - not built yet (model pending)
+   * - R25
+     - The Cn fault edits only the schematic, while the benches simulate the extracted layout.
+     - serious
+     - The fault patches the layout script and the schematic alike and redraws the GDS.
+     - fault neutralization_overshoot in the driver_core configuration
+   * - R26
+     - The worth bench names schematic devices, and ``make worth`` hid its failures behind a pipe.
+     - serious
+     - The bench runs with ``--schematic`` and says so, and the target has no pipe.
+     - make worth
+   * - R27
+     - The gain ceiling at ff_cold sat above the gain at which the k = 0.5 case failed.
+     - serious
+     - With the balun's decoupling on vss_in the k = 0.5 case holds at 21.6 dB at ff_cold, so no
+       lower ceiling was set. The premise came from the trial with the decoupling on vss.
+     - project row mu_coupled
+   * - R28
+     - A sparse grid leaves the 3 dBm readings (supply power, PAE, detector) between distant
+       levels.
+     - minor
+     - 1 dB steps from -20 dBm until both -9 dBm input and 3 dBm output are passed. The post
+       refuses a 3 dBm reading across a wider step.
+     - pytest; spec:supply_power and the pae stretch row
+   * - R29
+     - 5.6 fF more from a gate to the opposite internal node takes the ratio to 1.0 at ss_cold.
+     - minor
+     - At most 3 fF beyond the 2 fF estimate, and x_p and x_n labelled in the top cell.
+     - extraction gives 2.55 fF from each gate to the opposite node; spec:neutralization on the
+       extracted core
+   * - R30
+     - On the package the grounds set S12, which hides the worth of Cn.
+     - minor
+     - The worth bench reports an ideal-ground copy as well, labelled so.
+     - make worth

@@ -133,3 +133,52 @@ session started from an operating point with the detector output at -68 V and th
 0.25 V, and ngspice crawled through it with tiny steps. The coupled ground wires are the only new
 elements. The bench now runs ``reset`` before each level, so that every level starts from a fresh
 operating point, and a two-level trial then gave the same operating point at both levels.
+
+Internal nodes over their wiring budget
+---------------------------------------
+
+The plan allows 20 fF of drawn wiring on each internal node. The drawn core puts about 74 fF on
+x_p and on x_n (extracted, ``signoff extract``), most of it sidewall coupling along the contact
+columns that carry x in both rows: about 32 fF to vss, 25 fF to the node's own drain, 8 fF to the
+other x and 3 fF to vcas. Contact columns widened to 1.6 um brought it to 66 fF. A stacked row in
+which M1 and M3 share the x diffusion gave 30 and 35 fF, but the sides then differed by 4.5 fF
+against the 2 fF allowed, and the drains came within 0.6 um of the M1 gates, which added 1.3 fF
+from gate to drain and pulled Cn_eff/Cgd_eff down to 0.65. The two-row floorplan was kept, and the
+budget stays open in the pending list. The drain-to-x coupling bypasses the cascode and costs about
+3 dB of S12 at tt (-57.7 dB against -61.1 dB on the schematic without wire estimates), far inside
+the specification's -30 dB.
+
+Layout rule slips
+-----------------
+
+The first drawings of the core failed DRC or LVS in these places, each mended in the layout
+script. Breaks between cascode islands shifted the column grid, so the island gap is now twice the
+pitch less one column. Ring corners doubled their contacts, so the side cuts stop short of the
+corners. A dummy gate pad's met1 lay 0.115 um from the next column. The tabs from the capacitor
+plates to the far x track broke Magic's 1.34 um spacing from capm to other met3, so they moved to
+met2 and the x tracks run on met1 inside the capacitor quad. Some cascode diffusion lay more than
+15 um from a tap, so a tap strip now crosses the ring above the cascodes. With unequal units the
+gate riser reached only the lowest plate, so each unit has its own riser.
+
+Bias fault read as a crash
+--------------------------
+
+On the first whole run with the in-band stability figures, the planted cascode_bias fault was not
+caught. With M1 in triode the gain is nowhere above 0 dB, the sp post refused the in-band
+figures and exited non-zero, and that voided the gain row that should have failed. The in-band
+figures gate nothing, so the post now leaves them out with a note when the band is empty or runs
+off the sweep, and the fault is caught again.
+
+Bench slips in the characterisation decks
+-----------------------------------------
+
+ngspice reads ``>`` in a ``let`` line as output redirection, so an early p1db deck wrote a file
+named ``0.98`` and ran a level it did not need. The decks now write ``gt``, ``lt``, ``ge`` and
+``eq``. A vector first made inside one tran plot is not seen from the next, so every vector that
+the p1db loop carries is made before the first level. ``meas`` prints lines that the sign-off
+tool reads as figures, so the p1db gain estimate uses ``integ`` instead. In the cmloop bench a
+point count taken in one AC plot and used in the next voided the run, the complex frequency vector
+printed complex frequencies, and margins read at the sweep point after each crossing were about 5
+degrees off near 1 GHz, so the bench counts in each plot, takes the real part and interpolates at
+100 points a decade. The offset bench first used a vector of the operating-point plot inside the
+transient plot and now names the plot.

@@ -23,7 +23,7 @@ from cacao.touchstone import read_s2p
 
 RUNS = ROOT / "build" / "signoff" / "cacao_drive" / "spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-STAMP = {"Software": "doc/plots.py, from the schematic runs of signoff run"}
+STAMP = {"Software": "doc/plots.py, from the runs of signoff run with driver_core extracted"}
 
 
 def db20(values):
@@ -52,7 +52,7 @@ def plot_sparameters():
     bottom.axhline(1, color="grey", linewidth=0.5)
     bottom.legend(fontsize=7)
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("S-parameters and mu, schematic, signoff run")
+    figure.suptitle("S-parameters and mu, extracted core on the package, signoff run")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "sparameters.png", dpi=80, metadata=STAMP)
 
@@ -83,7 +83,7 @@ def plot_compression():
     right.set_yscale("log")
     right.grid(True, linewidth=0.3)
     right.legend(fontsize=7)
-    figure.suptitle("Gain compression and detector reading, schematic, signoff run")
+    figure.suptitle("Gain compression and detector reading, extracted core on the package")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "compression.png", dpi=80, metadata=STAMP)
 

@@ -91,28 +91,25 @@ BENCH_CASES = [
 ]
 
 
-@pytest.mark.parametrize("ip1db, smoothness, gain", BENCH_CASES)
-def test_rapp_on_bench_levels(ip1db, smoothness, gain):
-    curve = rapp_for_point(ip1db, smoothness, gain)
+def check_on_bench_levels(name, curve, ip1db, gain):
+    """The extractor reads a known curve's 1 dB point within 0.05 dB on the bench's own levels."""
     levels = bench_levels(curve)
     point = compression_point(levels, curve(levels))
-    print(f"Rapp p = {smoothness}, gain {gain:g} dB, IP1dB {ip1db:g} dBm on {len(levels)} levels: "
+    print(f"{name}, gain {gain:g} dB, IP1dB {ip1db:g} dBm on {len(levels)} levels: "
           f"read {point.input_dbm:.4f} dBm in, {point.output_dbm:.4f} dBm out")
     assert point.gain_db == pytest.approx(gain, abs=0.01), "small-signal gain"
     assert point.input_dbm == pytest.approx(ip1db, abs=0.05), "input 1 dB point"
     assert point.output_dbm == pytest.approx(ip1db + gain - 1, abs=0.05), "output 1 dB point"
+
+
+@pytest.mark.parametrize("ip1db, smoothness, gain", BENCH_CASES)
+def test_rapp_on_bench_levels(ip1db, smoothness, gain):
+    check_on_bench_levels(f"Rapp p = {smoothness}", rapp_for_point(ip1db, smoothness, gain), ip1db, gain)
 
 
 @pytest.mark.parametrize("ip1db, gain", [(-14.0, 19.0), (-11.2, 19.0), (-8.4, 15.0), (-3.0, 11.0)])
 def test_saleh_on_bench_levels(ip1db, gain):
-    curve = saleh_for_point(ip1db, gain)
-    levels = bench_levels(curve)
-    point = compression_point(levels, curve(levels))
-    print(f"Saleh, gain {gain:g} dB, IP1dB {ip1db:g} dBm on {len(levels)} levels: "
-          f"read {point.input_dbm:.4f} dBm in, {point.output_dbm:.4f} dBm out")
-    assert point.gain_db == pytest.approx(gain, abs=0.01), "small-signal gain"
-    assert point.input_dbm == pytest.approx(ip1db, abs=0.05), "input 1 dB point"
-    assert point.output_dbm == pytest.approx(ip1db + gain - 1, abs=0.05), "output 1 dB point"
+    check_on_bench_levels("Saleh", saleh_for_point(ip1db, gain), ip1db, gain)
 
 
 def test_point_on_a_grid_level():
