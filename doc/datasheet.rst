@@ -32,9 +32,9 @@ vss_in, vss_out           0.5 nH, 0.1 ohm each, on opposite sides of the die
 coupling                  k = 0.3 from vss to vss_in and to vss_out
 ========================  ======================================================
 
-A single ground for the whole IP is not stable on any package (see the design failures). Note
-that the balun's bias decoupling returns to vss_in, so vss_in must reach the same ground plane
-as vss at low impedance.
+A single ground for the whole IP is not unconditionally stable at any corner on a 0.2 nH or
+0.5 nH wire (see the design failures). The crossings below show how the margins move with
+stronger coupling and longer RF ground wires.
 
 Operating point
 ---------------
@@ -323,7 +323,8 @@ core. Every port and the internal nodes x_p and x_n are labelled in the top cell
 
 .. image:: layout.png
 
-The extraction (``signoff extract``, capacitance only) gives these wiring figures:
+The extraction (``signoff extract signoff/driver_core.toml driver_core``, capacitance only) gives
+these wiring figures:
 
 ==============================================  ============  ============================
 Figure                                          Value (fF)    Budget of the plan

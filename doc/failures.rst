@@ -145,8 +145,8 @@ which M1 and M3 share the x diffusion gave 30 and 35 fF, but the sides then diff
 against the 2 fF allowed, and the drains came within 0.6 um of the M1 gates, which added 1.3 fF
 from gate to drain and pulled Cn_eff/Cgd_eff down to 0.65. The two-row floorplan was kept, and the
 budget stays open in the pending list. The drain-to-x coupling bypasses the cascode and costs about
-3 dB of S12 at tt (-57.7 dB against -61.1 dB on the schematic without wire estimates), far inside
-the specification's -30 dB.
+3 dB of S12 at tt (-57.7 dB in the sp bench of the signoff run, against -61.1 dB from make worth
+on the schematic core without wire estimates), far inside the specification's -30 dB.
 
 Layout rule slips
 -----------------
@@ -182,3 +182,9 @@ printed complex frequencies, and margins read at the sweep point after each cros
 degrees off near 1 GHz, so the bench counts in each plot, takes the real part and interpolates at
 100 points a decade. The offset bench first used a vector of the operating-point plot inside the
 transient plot and now names the plot.
+
+Once the core was drawn, Cn became two units a side, and the worth bench still altered the old
+instances xcn1 and xcn2, so ngspice voided its run even on the schematic. It now sets all four
+units. The first crossings table printed two labels on one line for the cases with 1 nH ground
+wires, because the row mu_coupled adds a second sp run to each case, and the table now takes the
+first.
