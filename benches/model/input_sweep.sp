@@ -1,0 +1,47 @@
+* cacao-drive input block drive sweep
+.include models.spice
+.include circuit/passives.spice
+
+* supply, reference and power-down
+vsupply vdd 0 {vdd}
+iiref 0 iref dc 50u
+rref iref 0 1meg
+cref iref 0 0.5p
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* tone from 50 ohm, amplitude set per level below
+vsig sig 0 dc 0 sin(0 0.01 2.44g)
+rsig sig rf_in 50
+
+* balun, input coil and bias
+xbalun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd 0 balun
+xcoil src 0 coil l=16n
+xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd 0 0 bias
+
+* driver gates as the load
+* The cascode keeps the drains out of the gate load, so they sit on the supply.
+xload gate_p gate_n vdd vdd vcas 0 driver_core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(sig) v(gate_p) v(gate_n)
+
+* step the available input power (dBm)
+let index = 0
+foreach level -40 -20 -17 -14 -11 -8 -5 -2 0
+  let amplitude = sqrt(8*50*1e-3*10^($level/10))
+
+  * run each level from a fresh operating point
+  reset
+  alter @vsig[sin] = [ 0 $&amplitude 2.44g ]
+  tran 5p 33.5n 0 5p
+
+  let gate = v(gate_p) - v(gate_n)
+  wrdata input_sweep_{$&index}.txt v(sig) gate
+  let index = index + 1
+end
+.endc
+.end
