@@ -136,6 +136,13 @@ def write_curve(folder, curve):
     (folder / "model_curve.csv").write_text("\n".join(rows) + "\n")
 
 
+def write_spectrum(folder, regrowth):
+    rows = ["offset_hz,input_dbm_hz,output_dbm_hz"]
+    for offset, before, after in zip(regrowth.frequency, regrowth.input_psd, regrowth.output_psd):
+        rows.append(f"{offset:.1f},{10 * np.log10(before):.3f},{10 * np.log10(after):.3f}")
+    (folder / "qam_spectrum.csv").write_text("\n".join(rows) + "\n")
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -182,6 +189,8 @@ def main():
     figure("package_loop_db", model.gain_ss_db - without_package.gain_ss_db)
     figure("balun_fit_rms_db", balun.rms_error_db)
     figure("core_fit_rms_db", core.rms_error_db)
+    figure("core_fit_rms_deg", core.rms_error_deg)
+    composition.s.write_touchstone(str(folder / "model"))
 
     # compression curve of the model
     pin_grid = np.arange(CURVE_START_DBM, model.drive_limit_dbm, CURVE_STEP_DB)
@@ -199,6 +208,9 @@ def main():
     regrowth = qam_regrowth(model.envelope, average_output_dbm=TARGET_DBM)
     figure("model_acpr_dbc", regrowth.output_acpr.worst_dbc)
     figure("model_evm_pct", regrowth.evm_pct)
+    figure("model_acpr_input_dbc", regrowth.input_acpr.worst_dbc)
+    figure("model_papr_db", regrowth.papr_db)
+    write_spectrum(folder, regrowth)
     return 0
 
 
