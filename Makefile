@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp core tran startup p1db
+BENCHES := sp core tran startup p1db model
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 

@@ -48,7 +48,8 @@ and the README and the datasheet give its figures.
      - serious
      - The model takes its parameters from block benches and is compared with one
        whole-circuit run.
-     - not built yet (model bench pending)
+     - spec:model_gain (model bench) and fault bias_lines_swapped, a top-level slip that the
+       block benches do not share
    * - R6
      - A common-mode oscillation of the pseudo-differential pair reaches neither rf_out nor mu.
      - serious
@@ -207,7 +208,8 @@ found R24 to R30 in the revision. Unless a row says otherwise, the run that cove
        0.7 dB at ff_cold.
      - serious
      - Block benches keep their ground pins, and the model joins them through the package.
-     - not built yet (model pending)
+     - model bench figure package_loop_db (0.57 to 0.71 dB over the corners) and
+       spec:model_gain
    * - R25
      - The Cn fault edits only the schematic, while the benches simulate the extracted layout.
      - serious

@@ -188,3 +188,25 @@ instances xcn1 and xcn2, so ngspice voided its run even on the schematic. It now
 units. The first crossings table printed two labels on one line for the cases with 1 nH ground
 wires, because the row mu_coupled adds a second sp run to each case, and the table now takes the
 first.
+
+Model bench
+-----------
+
+The block benches first measured their networks with .sp port sources. A port's 50 ohm also
+loads the operating point, so the supply and ground pins could not be ports that way. The port
+decks now hold every port with an ideal source at its DC level and drive one at a time in an .ac
+run, which gives the admittance matrix directly. Composed with the package, the two blocks then
+gave S21 within 0.01 dB of the whole circuit's sp bench at tt (18.871 against 18.866 dB).
+
+The drive sweeps first ran with the 2 ps step of the p1db bench and took about 17 s a level. A
+5 ps step moved no level's compression by more than 0.004 dB and runs 2.3 times faster, so the
+sweeps use it. The whole-circuit run that the model is compared with keeps 2 ps.
+
+ngspice substitutes neither a ``.param`` in an ``alter`` line nor a loop variable in the middle
+of a word. The output sweep therefore drives its gates from sources stacked on a DC source at the
+gate bias, and the port decks write ``vport_{$port}`` with braces.
+
+The first wiring slip tried for the model's fault, vb_cg and vb_cs swapped in the bias instance
+of the top level, moved the transistor gain by only 1.2 dB at tt, which would not be caught
+reliably against the 1 dB limit. Returning the driver core to vss_in moved it by 0.5 dB. The
+fault kept, vb_drv and vcas swapped, moves it by 24 dB.

@@ -66,6 +66,38 @@ The overdrive bench drives the whole circuit on the package with -20 dBm availab
 
 For `recovery_ns` the output tone is measured cycle by cycle from the end of the fall, each whole cycle by its own DFT, and compared with the average of the `CACAO_CYCLES` cycles before the rise. The last `CACAO_CYCLES` cycles of the record must all lie within 0.1 dB, or the figure is refused because the record does not show that the tone stays back. The bench has no row, so `signoff run` does not run it. `make overdrive` runs it at the four corners, prints the figures and keeps each corner's run folder under `build/overdrive`.
 
+## Model bench
+
+The model bench is a command, `python3 -m cacao.model_bench`, that signoff runs once a corner with the netlists of balun, driver_core, bias and detector in $SIGNOFF_NETLIST. It runs the decks of benches/model in its run folder, one after another, and stops with a non-zero status when ngspice reports an error or a record is missing, cut short or not finite.
+
+| Deck | What it gives |
+| --- | --- |
+| `bias.sp` | the bias generator alone, whose vb_drv, vcas, vb_det and vb_sink levels hold the ports of the other decks |
+| `package.sp` | the package of benches/fixture.spice seen from the pads vdd, vss, vss_in and vss_out |
+| `input_ports.sp` | the input block (balun, input coil and bias) with ports rf_in, gate_p, gate_n, vcas, vdd, vss and vss_in |
+| `output_ports.sp` | the output block (driver_core, transformer and detector) with ports gate_p, gate_n, vcas, vdd, vss, vss_out and rf_out |
+| `input_sweep.sp` | the input block driven from 50 ohm at the levels of its `foreach level` line (available dBm), with a driver_core as the gate load |
+| `output_sweep.sp` | the output block driven differentially through 100 ohm a side at the levels of its `foreach level` line (dB re 1 V), into 50 ohm |
+| `whole.sp` | the whole circuit on the package, in transient, at the drive that gives 3 dBm in the model |
+
+Each port deck holds every port with an ideal source at the pin's DC level and drives one port at a time with 1 V in an .ac run, so each record `BLOCK_port_NODE.txt` is one column of the admittance matrix. A .sp port would load the operating point with its 50 ohm, which the supply and ground pins cannot take. The networks are joined at their nodes with scikit-rf (cacao/network.py), rf_in and rf_out are terminated in 50 ohm, and the gate voltages are read from probe ports. The sweeps give the compression of each block normalized to its lowest level, fitted with Rapp AM-AM and a Saleh AM-PM term (cacao/envelope.py). The model refuses a drive beyond either sweep.
+
+The figures, all from the model unless named otherwise:
+
+| Figure | Meaning |
+| --- | --- |
+| `gain_error_db` | magnitude of model gain less transistor gain at `drive_dbm` |
+| `model_gain_db`, `transistor_gain_db`, `transistor_pout_dbm` | the two gains there and the whole circuit's output |
+| `drive_dbm` | available input power that gives 3 dBm output in the model |
+| `model_gain_ss_db`, `model_s12_db` | small-signal gain and S12 of the composed network at 2.44 GHz |
+| `package_loop_db` | small-signal gain on the package less that with every pad on the bench ground |
+| `balun_fit_rms_db`, `core_fit_rms_db`, `core_fit_rms_deg` | RMS error of the compression fits |
+| `model_phase_3dbm_deg` | AM-PM at the 3 dBm drive |
+| `model_ip1db_dbm`, `model_op1db_dbm` | 1 dB point of the model curve, on a 0.1 dB grid from -40 dBm |
+| `model_acpr_dbc`, `model_acpr_input_dbc`, `model_evm_pct`, `model_papr_db` | 16QAM at 2 MBaud through a raised-cosine filter (roll-off 0.35, seed 2440) at 3 dBm average output: the worse adjacent channel (3 MHz offset, 2.7 MHz wide), the same of the drive, the EVM at the symbol centres and the drive's peak-to-average ratio |
+
+The run folder also keeps model_curve.csv, qam_spectrum.csv and model.s2p for the datasheet plots.
+
 ## Tests
 
 The tests run in well under a minute:
