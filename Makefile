@@ -98,9 +98,10 @@ overdrive: setup layout
 	    --out build/overdrive/$$corner | tee -a build/overdrive/figures.txt || exit 1; \
 	done
 
-# Datasheet plots from the last whole signoff run
+# Datasheet plots and tables from the last whole signoff run
 plots: setup layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/tables.py
 	$(PYTHON) layout/plot.py
 
 lock:

@@ -1,27 +1,70 @@
 cacao-drive datasheet
 =====================
 
-cacao-drive amplifies a 2.44 GHz tone from a 50 ohm single-ended input to a 50 ohm single-ended
-output with about 19 dB of power gain at 1.8 V. It draws about 15.5 mA at idle and reaches 3 dBm
-of output well before it compresses. You feed it a 50 uA reference current into iref and hold pd
-low to run it.
+cacao-drive is a 2.44 GHz differential PA driver for a low-power radio transmitter on SKY130. It
+takes a tone or a modulated carrier from a 50 ohm single-ended source and delivers it to a 50 ohm
+single-ended load with 17.7 to 21.5 dB of power gain over the corners, and its output 1 dB
+compression point lies at 6 dBm or more at every corner.
 
-Unless a table says otherwise, every figure here comes from ``signoff run
-signoff/cacao_drive.toml`` of this revision, in which driver_core is simulated from its extracted
-layout and the balun, bias and detector from their schematics. The extraction gives capacitance
-only, so inductive coupling between the drawn wires is invisible to every extracted figure. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V,
--40 C), with resistors and capacitors high at ss and low at ff. ngspice simulates no device noise
-in a transient run, and no noise figure is given here.
+A common-gate/common-source active balun turns the single-ended input into a differential drive.
+A differential cascode pair (driver_core) amplifies it, with two cross-coupled MIM capacitors
+(Cn1, Cn2) that cancel the gate-drain capacitance of its common-source devices. A centre-tapped
+transformer with a tuned secondary returns the signal to one end at rf_out. A replica bias
+generator sets every current from one 50 uA reference and turns the IP off from pd, and a
+source-follower envelope detector reports the output level on vdet against vdet_ref.
 
-Operating conditions and package
+::
+
+   rf_in ─┤├─┬── balun ═══ gate_p/gate_n ═══ driver_core ═══ drain_p/drain_n ═══ transformer ──┬── rf_out
+    5 pF     │  (CG + CS)                   (M1..M4, Cn1, Cn2)             (centre tap vdd,   │
+      input coil   ▲                          ▲           ▲                 tuned secondary)  detector ── vdet, vdet_ref
+      16 nH  │     │ vb_cg, vb_cs, vb_drv     │ vcas      │                     │              ▲ vb_det, vb_sink
+          vss_in   └──────────────────────── bias ────────┴──────────────────── │ ─────────────┘
+     (coil, balun)                      iref ┘  └ pd     vss (core, bias,    vss_out (secondary
+                                                          detector)           and its MIM)
+
+The circuit uses the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The input coil and
+the output transformer are lumped models with a Q of 10 at 2.44 GHz and lie outside the drawn
+core. Only driver_core is drawn.
+
+Ports
+-----
+
+========  =========  ===================================================================
+Port      Direction  Description
+========  =========  ===================================================================
+rf_in     input      50 ohm single-ended input, AC-coupled
+rf_out    output     50 ohm single-ended output, at vss_out for DC through the secondary
+vdd       supply     1.62 to 1.98 V
+vss       ground     driver core, bias and detector
+vss_in    ground     input coil, balun and the balun's bias decoupling
+vss_out   ground     transformer secondary and its tuning MIM
+iref      input      50 uA reference current, sunk by a diode-connected nfet
+pd        input      power down, active high, CMOS levels
+vdet      output     detector level, for a high-impedance reader
+vdet_ref  output     detector reference level (the reading is vdet - vdet_ref)
+========  =========  ===================================================================
+
+To run the IP you feed 50 uA into iref and hold pd low. With pd high the supply current falls to
+a few nA.
+
+Package and operating conditions
 --------------------------------
 
-The supply runs from 1.62 to 1.98 V and the temperature from -40 to 85 C. The IP has three ground
-pins, which you must bond separately: vss for the core, the bias and the detector, vss_in for the
-input coil and the balun, and vss_out for the transformer secondary and its MIM. Every bench
-places the IP on this package model, with the 50 ohm ports, iref and pd referred to the bench
-ground:
+The supply runs from 1.62 to 1.98 V and the temperature from -40 to 85 C. The IP has no trim,
+and every figure here is untrimmed. The corners of the sign-off are these:
+
+.. include:: results.rst
+   :start-after: .. begin corners
+   :end-before: .. end corners
+
+The IP has three ground pins, and you must bond them separately. With one ground for the whole
+IP, the input coil, the balun, the core and the secondary return their RF current through the
+same bond wire, which closes a loop around the whole gain. A first-circuit trial with a single
+vss on 0.2 nH or 0.5 nH was not unconditionally stable at any corner (see "One ground for the
+whole IP" in Design failures).
+Every bench places the IP on this package model, with the 50 ohm ports, iref and pd referred to the
+bench ground:
 
 ========================  ======================================================
 Pin                       Model to the bench ground
@@ -32,9 +75,36 @@ vss_in, vss_out           0.5 nH, 0.1 ohm each, on opposite sides of the die
 coupling                  k = 0.3 from vss to vss_in and to vss_out
 ========================  ======================================================
 
-A single ground for the whole IP is not unconditionally stable at any corner on a 0.2 nH or
-0.5 nH wire (see the design failures). The crossings below show how the margins move with
-stronger coupling and longer RF ground wires.
+The crossings below show how the margins move with stronger coupling and longer RF ground wires.
+If your package differs from this model, you should rerun the sp bench on it with ``--at
+package_k=...`` and ``--at package_lrf=...`` before you rely on the stability figures.
+
+Results at every corner
+-----------------------
+
+In the whole-circuit runs driver_core is simulated from its extracted layout (capacitance only)
+and the balun, bias and detector from their schematics. The model runs take their parameters from
+block benches with the same netlists. ngspice simulates no device noise in a transient run, and no
+noise figure is given here.
+
+.. include:: results.rst
+   :start-after: .. begin source
+   :end-before: .. end source
+
+.. include:: results.rst
+   :start-after: .. begin results
+   :end-before: .. end results
+
+The project holds the IP to these rows of its own at every corner:
+
+.. include:: results.rst
+   :start-after: .. begin project
+   :end-before: .. end project
+
+Every row is met at every corner where it applies, except the PAE stretch row at tt. A blank cell
+is a corner where the row does not apply. The quiet rows read -230 dBm and -243 dBV when the
+record after power-up holds no resolved signal at all, because the measurement then reports its
+1 pV floor.
 
 Operating point
 ---------------
@@ -42,60 +112,87 @@ Operating point
 The tran bench runs the whole circuit from its operating point with pd low and a -20 dBm tone at
 the input. Its figures are averages over the last 8.5 ns of the 43.5 ns record.
 
-================================  =====  =======  ======  =======
-Quantity                          tt     ss_cold  ss_hot  ff_cold
-================================  =====  =======  ======  =======
-Supply current (mA)               15.5   14.5     14.9    16.5
-Common-gate bias current (mA)     1.99   1.83     1.86    2.16
-Cascode gate vcas (V)             1.19   1.27     1.32    1.09
-Internal node x (V)               0.36   0.36     0.44    0.30
-================================  =====  =======  ======  =======
+.. include:: results.rst
+   :start-after: .. begin operating
+   :end-before: .. end operating
 
 The headroom budget places x between 0.35 and 0.40 V. It holds at tt and ss_cold only, because
-the vcas diode drifts more with temperature than M3 does. At the crossings (below) x is 0.32 V at
-ff, 1.62 V, 85 C and 0.30 V at ff, 1.98 V, -40 C. The op1db row still holds at both ss corners.
+the vcas diode drifts more with temperature than M3 does. The op1db row still holds at both ss
+corners.
 
 Small-signal response
 ---------------------
 
-The sp bench drives the whole circuit between two 50 ohm ports from 0.1 to 10 GHz.
+The sp bench drives the whole circuit between two 50 ohm ports from 0.1 to 10 GHz. Gain, S12 and
+S11 are in the results table.
 
-==========================================  =======  =======  =======  =======
-Figure at 2.44 GHz                          tt       ss_cold  ss_hot   ff_cold
-==========================================  =======  =======  =======  =======
-Power gain (dB)                             18.9     20.0     17.7     21.5
-S12 (dB)                                    -57.7    -56.2    -56.9    -59.0
-S11, worst over 2.40 to 2.48 GHz (dB)       -25.1    -27.2    -19.3    -18.1
-S22 (dB)                                    -3.4     -2.7     -2.7     -4.1
-Gain above 0 dB from (GHz)                  0.41     0.36     0.40     0.39
-Gain above 0 dB up to (GHz)                 6.64     6.46     6.09     7.66
-==========================================  =======  =======  =======  =======
+.. include:: results.rst
+   :start-after: .. begin smallsignal
+   :end-before: .. end smallsignal
 
 .. image:: sparameters.png
 
-The gain stays above 0 dB from about 0.4 GHz to 6 to 7.7 GHz, so the plan's goal of less than
-unity gain below 1 GHz and above 6 GHz is not met. The balun loads are resistive and only the
-transformer band-limits the response.
+The dashed line is the S21 of the model's linear part at tt, composed from the block networks
+and the package (see the model below). The gain stays above 0 dB from about 0.4 GHz to between 6
+and 7.7 GHz. The balun loads are resistive and only the transformer band-limits the response,
+so you should expect gain well outside the 2.4 GHz band and filter after the IP if your system
+needs it.
+
+Neutralization
+--------------
+
+For a differential drive the feedback current that the two capacitors draw from gate_p is
+jw[(Cgd + Cn) - Ax(Cgd - Cn)]v, with Ax the gain from the gate to the internal node. Cn = Cgd
+cancels the reverse path through the core, and Cn > Cgd gives a negative input capacitance that
+leads towards instability. Cgd_eff is the overlap capacitance of M1 plus the drawn wiring from
+each gate to its own internal node, and Cn_eff is Cn1 plus the wiring from the gate to the
+opposite node.
+
+Cn1 and Cn2 are two 3.2 um square MIM units each (about 45 fF per side at nominal capacitance),
+set for Cn_eff/Cgd_eff = 0.75 at tt. The kit computes a MIM as Ca(w + dw)(l + dw), so a small
+unit grows by about 18 % with high capacitors while Cgd falls about 3.5 % at ss. The greatest
+ratio is therefore at the ss corners and the least at ff_cold. The core bench measures it from an
+AC run of the extracted driver_core alone, with 60 ohm at each gate and the transformer at the
+drains, and the results table gives it against its window of 0.5 to 1.0. Mismatch moves the ratio
+by well under 1 %, because Cgd has no mismatch term in the kit.
+
+``make worth`` runs the worth bench at each corner on the schematic core (``--schematic``),
+because it sets the Cn units to 1 aF by their schematic names. It holds one copy of the circuit on
+the package and one on an ideal ground, the latter labelled so, and takes the input admittance
+of each core in circuit from the differential gate currents.
+
+==========================================  ===============  ===============  ===============  ===============
+Figure (make worth, schematic core)         tt               ss_cold          ss_hot           ff_cold
+==========================================  ===============  ===============  ===============  ===============
+Gain with / without Cn, package (dB)        19.17 / 19.08    20.64 / 20.54    18.39 / 18.31    21.30 / 21.29
+Gain with / without Cn, ideal ground (dB)   18.58 / 18.51    19.96 / 19.88    17.77 / 17.72    20.78 / 20.77
+S12 with / without Cn, package (dB)         -61.1 / -60.8    -58.8 / -58.4    -59.5 / -59.1    -63.3 / -63.3
+S12 with / without Cn, ideal ground (dB)    -89.0 / -77.2    -100.7 / -79.1   -101.5 / -79.2   -88.1 / -80.1
+Input C per gate with / without Cn (fF)     365 / 371        361 / 366        352 / 353        375 / 376
+Input G per gate with / without Cn (mS)     0.028 / 0.131    0.005 / 0.149    0.006 / 0.168    0.003 / 0.011
+==========================================  ===============  ===============  ===============  ===============
+
+On the ideal ground Cn improves S12 by 8 to 22 dB, which is the core's own reverse path. On the
+package the grounds set S12 near -60 dB, and Cn moves it by under 0.4 dB. Cn moves the gain by
+under 0.1 dB and cuts the input conductance of each gate by a factor of 3 to 30. The S12 row
+would be met without Cn too. The balun drives each gate from about 60 ohm, so even a Cn ten times
+too large leaves the loop through both capacitors far below unity in this topology.
 
 Stability
 ---------
 
-The least mu over the sweep lies at its ends, where S12 is negligible and mu is close to 1/abs(S22)
-of the nearly lossless transformer. That figure says little about the active circuit, so the sp
-post also gives K and mu over the frequencies where the gain is above 0 dB.
+The least mu over the whole sweep lies at its ends, where S12 is negligible and mu is close to
+1/abs(S22) of the nearly lossless transformer. That figure says little about the active circuit,
+so the sp post also gives K and mu over the frequencies where the gain is above 0 dB.
 
-==========================================  =======  =======  =======  =======
-Figure                                      tt       ss_cold  ss_hot   ff_cold
-==========================================  =======  =======  =======  =======
-mu, least from 0.1 to 10 GHz                1.029    1.023    1.025    1.032
-mu', least from 0.1 to 10 GHz               1.009    1.011    1.011    1.007
-K, least where the gain is above 0 dB       14.2     11.1     16.0     6.43
-mu, least where the gain is above 0 dB      1.087    1.085    1.087    1.086
-mu with k = 0.5 on the package              1.039    1.033    1.035    1.040
-==========================================  =======  =======  =======  =======
+.. include:: results.rst
+   :start-after: .. begin stability
+   :end-before: .. end stability
 
-The least in-band mu lies at the low band edge, where mu is again set by abs(S22). All 100
-fixed-seed mismatch samples at ss_cold are unconditionally stable with at least 9 dB of gain.
+The least in-band mu lies at the low band edge, where mu is again set by abs(S22). The
+stability_mc row runs 100 fixed-seed mismatch samples at ss_cold, and the mu_coupled row runs the
+sp bench with k = 0.5 between vss and each RF ground wire, the package crossing that sets the
+loop gain through the grounds.
 
 The pair has no tail and the transformer passes no common mode to rf_out, so a common-mode
 oscillation would show in neither mu nor the output. ``make cmloop`` measures the common-mode
@@ -116,69 +213,33 @@ at (GHz)                                    1.68     1.56     2.06
 ==========================================  =======  =======  =======
 
 The loop gain above 0 dB comes from the 1 nH vdd bond resonating with the 20 pF vdd decoupling
-near 1 GHz. In a trial by hand on the schematic core, outside the make target, a bond of 0.01 nH
-took the peak down to -21 dB at tt. The margins hold at
-every corner run, and the startup bench sees no common-mode line after power-up. The drain
-common-mode resistance is slightly negative near 2 GHz, so you must not load the drains in common
-mode with a low-loss resonance (about 2.5 ohm in series with 4 pF would oscillate).
+near 1 GHz. The margins hold at every corner run, and the startup bench sees no common-mode line
+after power-up. The drain common-mode resistance is slightly negative near 2 GHz, so you must not
+load the drains in common mode with a low-loss resonance (about 2.5 ohm in series with 4 pF
+would oscillate).
 
-Neutralization
---------------
-
-Cn1 and Cn2 are two 3.2 um square MIM units each (about 45 fF per side at nominal capacitance),
-drawn on the diagonals of a quad so that both sides share the same gradient. They are set for
-Cn_eff/Cgd_eff = 0.75 at tt, where Cgd_eff counts the drawn wiring from each gate to its own
-internal node and Cn_eff the wiring to the opposite one. The core bench measures the ratio from
-an AC run of the extracted driver_core alone, with 60 ohm at each gate and the transformer at
-the drains.
-
-==========================================  ===============  ===============  ===============  ===============
-Figure                                      tt               ss_cold          ss_hot           ff_cold
-==========================================  ===============  ===============  ===============  ===============
-Cn_eff/Cgd_eff (core bench, extracted)      0.752            0.919            0.911            0.616
-Gain with / without Cn, package (dB)        19.17 / 19.08    20.64 / 20.54    18.39 / 18.31    21.30 / 21.29
-Gain with / without Cn, ideal ground (dB)   18.58 / 18.51    19.96 / 19.88    17.77 / 17.72    20.78 / 20.77
-S12 with / without Cn, package (dB)         -61.1 / -60.8    -58.8 / -58.4    -59.5 / -59.1    -63.3 / -63.3
-S12 with / without Cn, ideal ground (dB)    -89.0 / -77.2    -100.7 / -79.1   -101.5 / -79.2   -88.1 / -80.1
-Input C per gate with / without Cn (fF)     365 / 371        361 / 366        352 / 353        375 / 376
-Input G per gate with / without Cn (mS)     0.028 / 0.131    0.005 / 0.149    0.006 / 0.168    0.003 / 0.011
-==========================================  ===============  ===============  ===============  ===============
-
-All but the first row come from ``make worth``, which runs the worth bench on the schematic core
-(``--schematic``), because it sets the Cn units to 1 aF by their schematic names. It holds one
-copy of the circuit on the package and one on an ideal ground, the latter labelled so, and takes
-the input admittance of each core in circuit from the differential gate currents.
-
-On the ideal ground Cn improves S12 by 8 to 22 dB, which is the core's own reverse path. On the
-package the grounds set S12 near -60 dB and Cn moves it by under 0.4 dB. Cn moves the gain by
-under 0.1 dB, and it cuts the input conductance of each gate by a factor of 3 to 30. The S12 row
-would be met without Cn too.
-
-Large-signal response
----------------------
+Compression
+-----------
 
 The p1db bench drives the whole circuit with a 2.44 GHz tone, each level a 33.5 ns transient from
 a fresh operating point, and measures the last 8 cycles. The small-signal reference is taken at
 -40 dBm, the grid steps by 1 dB from -20 dBm until both -9 dBm of input and 3 dBm of output are
 passed, and a level 0.5 dB below the first compressed one is added, so the 1 dB point always
-lies within a 0.5 dB step.
+lies within a 0.5 dB step. The results table judges op1db at the ss corners and the supply power
+at tt, and this table gives every corner.
 
-==========================================  =======  =======  =======  =======
-Figure                                      tt       ss_cold  ss_hot   ff_cold
-==========================================  =======  =======  =======  =======
-Small-signal gain at -40 dBm input (dB)     18.9     20.0     17.7     21.5
-Output P1dB (dBm)                           6.7      6.2      6.0      6.9
-Input P1dB (dBm)                            -11.2    -12.7    -10.7    -13.6
-Supply power, largest up to 3 dBm (mW)      28.8     24.2     25.2     32.9
-PAE at 3 dBm output (%)                     6.9      8.2      7.8      6.0
-HD2 / HD3 at -20 dBm input (dBc)            -43.9 /  -43.4 /  -45.7 /  -41.0 /
-                                            -54.8    -51.4    -56.8    -47.9
-==========================================  =======  =======  =======  =======
+.. include:: results.rst
+   :start-after: .. begin largesignal
+   :end-before: .. end largesignal
 
 .. image:: compression.png
 
-Overdrive
----------
+The points are the p1db levels of the transistors, and the lines are the model's curve at the same
+corner, drawn up to the largest drive that both of its block sweeps cover. The model's 1 dB points
+are compared with the transistors' in the model section.
+
+Overdrive and device stress
+---------------------------
 
 ``make overdrive`` runs the overdrive bench at each corner: -20 dBm, then +10 dBm for 40 ns with
 1 ns ramps, then -20 dBm again for 200 ns. Recovery runs from the end of the falling ramp until
@@ -190,94 +251,150 @@ Figure (make overdrive, extracted core)     tt       ss_cold  ss_hot   ff_cold
 Supply current at -20 dBm (mA)              15.5     14.5     14.9     16.5
 Supply current at +10 dBm (mA)              35.6     34.5     32.7     40.6
 Output at +10 dBm input (dBm)               13.0     12.6     12.1     14.0
+Vds of M3, peak at +10 dBm input (V)        4.65     4.07     3.77     5.71
 Recovery after the drive falls (ns)         41       50       25       38
 ==========================================  =======  =======  =======  =======
 
 The class-A pair draws more than twice its idle current when it is driven into saturation, and
 its output tone returns within 0.1 dB of its earlier level 25 to 50 ns after the drive falls.
 
-Device stress
--------------
-
 The drains idle at vdd through the centre tap and swing above it, so the cascodes carry more than
-the 1.8 V for which nfet_01v8 is made (the kit names it a 1.8 V device). The p1db figures are the
-peak over the settled cycles, the overdrive figure the largest from the start of the rising ramp
-to the end of the falling one.
+the 1.8 V for which the kit makes nfet_01v8. The p1db bench takes the peak over the settled cycles
+of each level, interpolated at 3 dBm of output and at its top level, which is -9 dBm of input at
+every corner.
 
-==========================================  =======  =======  =======  =======
-Peak on M3 (V)                              tt       ss_cold  ss_hot   ff_cold
-==========================================  =======  =======  =======  =======
-Vds at 3 dBm output                         1.97     1.80     1.68     2.25
-Vgd at 3 dBm output                         1.22     0.95     0.88     1.52
-Vds at the top p1db level                   2.39     2.29     2.01     3.06
-Vgd at the top p1db level                   1.72     1.54     1.29     2.40
-Vds at +10 dBm input (make overdrive)        4.65     4.07     3.77     5.71
-==========================================  =======  =======  =======  =======
+.. include:: results.rst
+   :start-after: .. begin stress
+   :end-before: .. end stress
 
-The top p1db level is -9 dBm of input at every corner.
 The rated 3 dBm operation already exceeds 1.8 V of Vds at tt and ff_cold, and the stress grows
 fast past the 1 dB point. The specification restricts the design to the 1.8 V devices, so this is
 stated here and not designed out. You should keep the drive below the input 1 dB point in use.
+
+Complex-envelope model
+----------------------
+
+The cacao package holds a complex-envelope model of the whole driver in Python, for records that
+are too long for transistors, such as the full compression curve and modulated spectra. The model
+bench of the sign-off builds it at each corner and compares it with the transistors. While you
+work, ``signoff sim signoff/cacao_drive.toml model --corner CORNER --samples 0`` runs it at one
+corner.
+
+The model is a linear network at every frequency from 0.1 to 10 GHz, with two memoryless
+compressions applied at the carrier. Its linear part is composed with scikit-rf from three
+networks:
+
+* the input block (balun, input coil and bias generator), with ports at rf_in, gate_p, gate_n,
+  vcas, vdd, vss and vss_in;
+* the output block (driver_core, transformer and detector), with ports at gate_p, gate_n, vcas,
+  vdd, vss, vss_out and rf_out;
+* the package of the bench fixture, with ports at vdd, vss, vss_in and vss_out.
+
+Each block network is an admittance matrix from an .ac run in which every port is an ideal source
+held at its DC level and one port at a time is driven. The bias levels come from an operating point
+of the bias generator. Every port refers to the bench ground, and ports of the same name are
+joined, so the composition carries the loop through the ground and supply wires that neither
+block bench sees alone. The package_loop_db figure is the model's small-signal gain on the package
+minus its gain with every pad shorted to the bench ground. It is 0.57 to 0.71 dB, so a model
+without the package would use most of the 1 dB that the model_gain row allows.
+
+Each block also has a transient drive sweep at 2.44 GHz, one level a run from a fresh operating
+point. The balun is driven from 50 ohm at -40 to 0 dBm of available power into the driver's
+gate load. The core is driven differentially through 100 ohm a side, near the balun's output
+resistance, into the transformer and 50 ohm. Each sweep is normalized to its lowest level and
+fitted with a Rapp AM-AM and a Saleh AM-PM term. The model finds the drive that gives 3 dBm of
+output, and one whole-circuit transient on the package at that drive gives the transistor gain.
+The difference is the model_gain row, at most 1 dB at every corner. No whole-circuit run enters
+the fit.
+
+.. include:: results.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
+The model's gain at the 3 dBm drive lies within 0.08 dB of the transistors' at every corner, and
+its small-signal gain follows the sp bench within 0.01 dB. Its S12 lies about 0.3 dB below the sp
+bench's. Its output 1 dB point
+lies within 0.6 dB of the p1db bench's, lower at the ss corners and higher at tt and ff_cold, so
+the model is closest to the transistors near the 3 dBm point where it is judged. Note these limits
+before you use it:
+
+* It is memoryless. The bias lines, the detector's hold capacitor and the supply decoupling have
+  time constants that the model leaves out, so it says nothing of memory effects or of signals
+  much wider than the 2 MBaud signal below.
+* It answers only within the swept drive. It refuses any drive beyond the end of either block's
+  sweep, so its curve ends where the first of the two sweeps ends.
+* Its AM-PM is one Saleh term for each block. The core's fit error is given above in degrees, and
+  the model's phase carries that error.
+* The core's compression is measured with 100 ohm a side at the gates, not with the balun's own
+  output impedance.
+* It gives no detector reading. The detector enters only as part of the output block's load.
+
+Modulation
+----------
+
+The model bench passes a 16QAM signal at 2 MBaud through the model: 4096 symbols drawn with seed
+2440, raised-cosine shaping with roll-off 0.35 at the transmitter alone, 16 samples a symbol, and
+the source scaled so that the average output is 3 dBm. ACPR is the power in 2.7 MHz at 3 MHz
+offset against the main channel, the worse side given. EVM is taken at the symbol centres after
+the best complex gain, and the peak-to-average ratio is that of the input. These are model
+figures, not transistor ones.
+
+.. include:: results.rst
+   :start-after: .. begin modulation
+   :end-before: .. end modulation
+
+.. image:: spectrum.png
+
+The input spectrum is scaled to the same average power as the output. Its ACPR is the floor of
+the shaping filter and the spectral estimate, so the output's ACPR is regrowth in the driver. With
+a peak-to-average ratio of 6.3 dB, the peaks of a 3 dBm average output lie past the 1 dB point at
+every corner, so you should back off the average output if your system needs a lower ACPR or EVM.
 
 Detector
 --------
 
 The reading is vdet - vdet_ref, averaged over the settled cycles of each p1db level. It rises with
-every drive level at every corner.
+every drive level at every corner, and the project rows hold it at 50 mV or more at 3 dBm output.
 
-==========================================  =======  =======  =======  =======
-Figure                                      tt       ss_cold  ss_hot   ff_cold
-==========================================  =======  =======  =======  =======
-Reading at 3 dBm output (mV)                117      141      114      122
-==========================================  =======  =======  =======  =======
+.. image:: detector.png
 
 With no drive the two followers differ by their mismatch alone. ``make offset`` reads vdet -
 vdet_ref at the operating point and over a short transient from it, in 100 fixed-seed mismatch
 samples (seeds 1 to 100) at tt and at ss_cold.
 
 ==========================================  =======  =======
-Offset with no drive (mV)                   tt       ss_cold
+Offset with no drive (make offset, mV)      tt       ss_cold
 ==========================================  =======  =======
 Mean over 100 samples                       0.15     0.16
 Sigma                                       3.71     3.73
 Largest sample                              9.34     9.40
 ==========================================  =======  =======
 
-The reading grows with output power, from 0.46 mV at -21 dBm of output to 47 mV at -1.3 dBm and
-117 mV at 3 dBm (tt). Three sigma of offset (11 mV) is therefore about 10 % of the reading at
-3 dBm, and one sigma equals the reading near -12 dBm of output. To read low levels, you can take
-vdet - vdet_ref once with the IP running (pd low) and no drive at rf_in, and subtract it.
+At tt the reading is 0.46 mV at -21 dBm of output, 47 mV at -1.3 dBm and 117 mV at 3 dBm. Three
+sigma of offset (11 mV) is therefore about 10 % of the reading at 3 dBm, and one sigma equals the
+reading near -12 dBm of output. To read low levels, you can take vdet - vdet_ref once with the IP
+running (pd low) and no drive at rf_in, and subtract it.
 
 Power-down and start-up
 -----------------------
 
 The startup bench holds pd high for 100 ns, releases it with a 200 ps edge through 1 kohm and runs
-to 1.2 us with no drive.
-
-===================================================  ==========  ==========  ==========  ==========
-Figure                                               tt          ss_cold     ss_hot      ff_cold
-===================================================  ==========  ==========  ==========  ==========
-Supply current with pd high (nA)                     0.65        0.11        2.4         0.36
-Time to 2 % of final supply current (ns)             148         173         169         126
-Largest line at rf_out, last 400 ns (dBm)            below -230  below -230  below -230  below -230
-Largest drain common-mode line, last 400 ns (dBV)    below -243  below -243  -216        below -243
-===================================================  ==========  ==========  ==========  ==========
-
-A value "below" the table entry means that the record held no resolved signal, and the
-measurement reported its 1 pV floor.
+to 1.2 us with no drive. The results table gives the supply current with pd high, the time from
+the pd edge until the supply current stays within 2 % of its final value, and the largest lines at
+rf_out and in the drain common mode over the last 400 ns. The tran and p1db benches start from the
+operating point with pd low, so the power-up transient belongs to this bench alone.
 
 Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block once at the crossings of the
-specification's ranges, on the schematic and extracted core of this revision. The process,
-supply and temperature crossings come from the configuration benches/charac.toml. The core bench
-holds no package, so the package crossings leave it out. Every bench ran, and no case misses a
-row of the specification. The project row mu_coupled misses in one case that combines two
-crossings (below).
+specification's ranges, on the schematic and extracted core. The process, supply and temperature
+crossings come from the configuration benches/charac.toml. The core bench holds no package, so
+the package crossings leave it out. Every bench ran, and no case misses a row of the
+specification. The project row mu_coupled misses in one case that combines two crossings.
 
 ============================================  ======  =======  =======  =======  ======  ======  =====
-Case                                          Gain    S12      mu       K        Cn      Tone    x    
+Case (make crossings, extracted core)         Gain    S12      mu       K        Cn      Tone    x
 ============================================  ======  =======  =======  =======  ======  ======  =====
 tt                                            18.9    -57.7    1.029    14.22    0.752   18.7    0.36
 ss_cold                                       20.0    -56.2    1.023    11.06    0.919   19.8    0.36
@@ -300,17 +417,17 @@ ff_cold, 1 nH RF grounds                      22.2    -49.6    1.011    2.19    
 ff_cold, k = 0.5 and 1 nH RF grounds          22.9    -40.0    0.936    0.71     --      --      --
 ============================================  ======  =======  =======  =======  ======  ======  =====
 
-Gain and S12 (dB) are at 2.44 GHz, mu is the least from 0.1 to 10 GHz, K the least where the
-gain is above 0 dB, Cn is Cn_eff/Cgd_eff of the extracted core, and the tone gain (dB) and x (V)
-come from the tran bench. A dash marks a bench that the case did not run. The rows with both
-k = 0.5 and 1 nH RF grounds come from the project row mu_coupled, which runs the sp bench at
-k = 0.5 on top of each case, so they hold both package crossings at once.
+Gain and S12 (dB) are at 2.44 GHz, mu is the least from 0.1 to 10 GHz, K the least where the gain
+is above 0 dB, Cn is Cn_eff/Cgd_eff of the extracted core, and the tone gain (dB) and x (V) come
+from the tran bench. A dash marks a bench that the case did not run. The rows with both k = 0.5
+and 1 nH RF grounds come from the project row mu_coupled, which runs the sp bench at k = 0.5 on top
+of each case, so they hold both package crossings at once.
 
-Every crossing of the plan holds every row. The two package crossings together are beyond them,
-and there the margin runs out: mu is 1.007 at ss_cold and 0.936 at ff_cold, where the IP is
-potentially unstable. This case is listed in signoff/pending. The ff corner with high capacitors
-has the highest gain (22.8 dB) and the least mu on the default package (1.019), and the ratio
-reaches 0.85 there. x falls to 0.30 V at the ff crossings, as at ff_cold.
+The two package crossings together go beyond the ranges of the plan, and there the margin runs
+out. mu is 1.007 at ss_cold and 0.936 at ff_cold, where the IP is potentially unstable. This case
+stands on the sign-off's pending list. The ff corner with high capacitors has the highest gain (22.8 dB) and
+the least mu on the default package (1.019), and the ratio reaches 0.85 there. x falls to 0.30 V
+at the ff crossings, as at ff_cold.
 
 Layout
 ------
@@ -319,7 +436,9 @@ driver_core is drawn by layout/driver_core.py and measures 80.75 um by 36.75 um.
 one row of two-finger units in ABBA order, M3 and M4 in a second row of four-finger units, each
 row with dummies at both ends. Cn1 and Cn2 sit on the diagonals of a quad of MIM units, and the
 two cross wires are 8.60 um each with exactly one crossing. A substrate tap ring surrounds the
-core. Every port and the internal nodes x_p and x_n are labelled in the top cell.
+core. Every port and the internal nodes x_p and x_n are labelled in the top cell. The drawn core
+passes ``signoff run signoff/driver_core.toml`` with zero DRC errors, an LVS match and the
+neutralization row on the extracted core.
 
 .. image:: layout.png
 
@@ -327,7 +446,7 @@ The extraction (``signoff extract signoff/driver_core.toml driver_core``, capaci
 these wiring figures:
 
 ==============================================  ============  ============================
-Figure                                          Value (fF)    Budget of the plan
+Figure (signoff extract, extracted core)        Value (fF)    Budget of the plan
 ==============================================  ============  ============================
 gate_p to x_n, gate_n to x_p                    2.55, 2.55    at most 5
 gate_p to x_p, gate_n to x_n                    3.50, 3.32    counted in Cgd_eff
@@ -344,6 +463,7 @@ Limits of this characterisation
 
 Only driver_core is drawn. The balun, bias and detector carry estimated wire capacitance on their
 RF nets. The extraction gives capacitance only, so inductive coupling between the drawn wires,
-and between the bond wires and the die, is invisible to it. The transformer and the coils are
-lumped models with a Q of 10 and no coupling to each other or to the package. The complex-envelope
-model is not built yet.
+and between the bond wires and the die, is invisible to every extracted figure. The transformer
+and the coils are lumped models with a Q of 10 and no coupling to each other or to the package.
+The modulation figures come from the model alone, with the limits given in its section, and no
+transistor run checks them.
