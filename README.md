@@ -60,14 +60,14 @@ You need the machine's own tools on the PATH: ngspice 45, Magic, netgen and `sig
 | Command | What it does |
 |---|---|
 | `make layout` | draws driver_core into build/gds/driver_core.gds |
-| `make typical` | draws the core, runs the five sign-off benches (sp, core, tran, startup, p1db) at the typical corner and prints the results table |
+| `make typical` | draws the core, runs the six sign-off benches (sp, core, tran, startup, p1db, model) at the typical corner and prints the results table |
 | `make test` | installs the Python packages, runs the unit tests (pytest), draws the core, then `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature, passive and package ranges |
 | `make worth` | gain, S12 and input capacitance with and without Cn, on the package and on an ideal ground, with the schematic core |
 | `make cmloop` | common-mode loop gain of the driver and the drain common-mode resistance |
 | `make offset` | detector offset over 100 mismatch samples at tt and ss_cold |
 | `make overdrive` | supply current, cascode stress and recovery under +10 dBm of drive |
-| `make plots` | draws doc/sparameters.png, doc/compression.png and doc/layout.png from the last runs |
+| `make plots` | draws the datasheet's pictures (S-parameters, compression, 16QAM spectrum, detector reading, layout) and writes its tables, doc/results.rst, from the last `signoff run` |
 
 CI runs `.ci/run`, which calls `make test` and prints signoff/pending. On 8 cores the whole `signoff run signoff/cacao_drive.toml` takes about 9 minutes of wall time (43 CPU minutes), most of it the p1db bench, and `signoff run signoff/driver_core.toml` takes about 17 seconds. The characterisation targets are kept out of CI, and their results are recorded in the datasheet.
 
@@ -96,8 +96,8 @@ signoff/pending lists what is not built or not met yet, and CI prints it. In sho
 |---|---|
 | circuit/ | one subcircuit a block (balun, driver_core, bias, detector), the lumped passives and the top level |
 | layout/ | the klayout.db script that draws driver_core, and the script that draws its picture |
-| benches/ | ngspice testbenches, one a measurement, the package fixture, and the characterisation configuration |
-| cacao/ | the measurement package: Touchstone reading, mu and K, tone power, compression, settling, and the post scripts of the benches |
+| benches/ | ngspice testbenches, one a measurement, the package fixture, the model's block benches in benches/model/, and the characterisation configuration |
+| cacao/ | the measurement package: Touchstone reading, mu and K, tone power, compression, settling, the post scripts of the benches, and the complex-envelope model with its bench command |
 | tests/ | unit tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
