@@ -210,3 +210,74 @@ The first wiring slip tried for the model's fault, vb_cg and vb_cs swapped in th
 of the top level, moved the transistor gain by only 1.2 dB at tt, which would not be caught
 reliably against the 1 dB limit. Returning the driver core to vss_in moved it by 0.5 dB. The
 fault kept, vb_drv and vcas swapped, moves it by 24 dB.
+
+Third wiring attempt
+--------------------
+
+The third attempt stacked M1 and M3 on shared diffusion in a single row, so that no contact column
+carries x. Each of the 24 units holds two M1 and two M3 fingers around one drain column (vss, M1,
+x, M3, drain, M3, x, M1, vss), in ABBA order with two dummy fingers at each end. The x strip
+between an M1 and an M3 finger is 0.3 um wide and carries no current along its length, so it has a
+single licon and a bare via stack under its own strap. The x_p and x_n straps run on met2 across
+the middle of the row, 3 um apart, into the unchanged Cn quad. The M1 gates of each unit join in a
+poly bar below the row, and every cascode gate joins one bar above it. This drawing passed DRC and
+LVS (``signoff run signoff/driver_core.toml --only drc,lvs``). The extraction (``signoff extract
+signoff/driver_core.toml driver_core``, extracted layout) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Neighbour
+     - On x_p (fF)
+     - On x_n (fF)
+   * - vss
+     - 9.46
+     - 8.92
+   * - own drain
+     - 4.96
+     - 4.90
+   * - other drain
+     - 1.37
+     - 1.35
+   * - other internal node
+     - 3.03
+     - 3.03
+   * - opposite gate
+     - 2.68
+     - 2.69
+   * - own gate
+     - 1.20
+     - 0.58
+   * - vcas
+     - 1.16
+     - 1.82
+   * - total
+     - 23.87
+     - 23.29
+
+The sides differ by 0.58 fF and each gate couples 2.7 fF to the opposite node, both within the
+plan, but the totals miss the 20 fF budget. Magic extractions of copies with the strips or the quad
+cut off the straps (the sign-off tool's extraction commands, extracted layout) put about 9 fF of
+each node on the strips and their via stacks, mostly fringe from the neighbouring source and drain
+columns onto the strip diffusion, and about 6 fF on the Cn quad, which the earlier drawings carried
+too. The rest is on the straps. Trial extractions with ``signoff extract`` found nothing much
+cheaper. Narrower straps (0.2 um) and column metal (0.3 um) reached 22.6 and 22.1 fF, and a first
+version that dropped each strip below the row to two straps under it, with the gate stubs crossing
+them, gave 27.8 and 27.5 fF.
+
+The stack also puts the drain column one strip and one cascode gate away from each M1 gate. The
+extraction gives 1.95 fF from gate_p to drain_p and 1.81 fF from gate_n to drain_n. The core bench
+at each corner (``signoff sim signoff/driver_core.toml core --samples 0``, extracted layout) read
+Cn_eff/Cgd_eff as 0.601 at tt, 0.811 at ss_cold, 0.774 at ss_hot and 0.426 at ff_cold, against
+0.752, 0.920, 0.911 and 0.616 for the two-row drawing, so the neutralization row fails at ff_cold.
+The drain moves in phase with its own x, so the bench reads that coupling as part of Cgd_eff. With
+only those two capacitors deleted from the extracted netlist, the same bench gave 0.798 at tt.
+Distance does not cure it. In the first version, strips of 0.5, 0.8 and 1.2 um gave 1.64, 1.35 and
+1.11 fF from gate_p to drain_p (``signoff extract``, extracted layout), while the node totals rose
+to 31.5, 36.4 and 41.7 fF.
+
+The whole circuit kept its rows with this core. The sp bench at each of the two corners
+(``signoff sim signoff/cacao_drive.toml sp --samples 0``, extracted core) gave a gain of
+18.80 dB, S12 of -58.07 dB and a least mu of 1.028 at tt, and 21.31 dB, -59.36 dB and 1.033 at
+ff_cold. The layout script was returned to the two-row drawing, and the budget stays open in the
+pending list.
