@@ -16,7 +16,7 @@ rparallel a b {15*wl}
 * each half couples to the secondary by 0.75*sqrt(0.75), so that the whole
 * primary couples by 0.75.
 .subckt transformer drain_p drain_n tap out vss
-.param lp=23.7n ls=3.5n khalf=0.5
+.param lp=23.7n ls=3n khalf=0.5
 .param wlp={6.283185307*2.44e9*lp}
 .param wls={6.283185307*2.44e9*ls}
 .param lhalf={lp/(2*(1+khalf))}
@@ -40,6 +40,10 @@ kprimary_p lprimary_p lsecondary {ksecondary}
 kprimary_n lprimary_n lsecondary {ksecondary}
 
 * tuning
-xcprimary drain_p drain_n sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 81 fF, with the drain capacitance tunes Lp = 23.7 nH for 350 ohm at 2.44 GHz
-xcsecondary out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, resonates Ls = 3.5 nH into 50 ohm for the least loss
+* Ls is 3 nH, below the 3.5 nH that the secondary MIM resonates, which raises
+* the drain load from about 380 to 455 ohm at tt. Keep Lp at 23.7 nH. A larger
+* primary puts the drains' common-mode resonance below the second harmonic and
+* triples the core's compression at small drive.
+xcprimary drain_p drain_n sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03 $ 35 fF, with the extracted drain capacitance tunes Lp = 23.7 nH at 2.44 GHz
+xcsecondary out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with Ls = 3 nH sets 455 ohm across the drains for the least supply current
 .ends transformer

@@ -188,3 +188,100 @@ instances xcn1 and xcn2, so ngspice voided its run even on the schematic. It now
 units. The first crossings table printed two labels on one line for the cases with 1 nH ground
 wires, because the row mu_coupled adds a second sp run to each case, and the table now takes the
 first.
+
+PAE attempts
+------------
+
+The stretch row asks for a PAE of at least 8 % at 3 dBm output at tt. The circuit as first signed
+off gave 6.86 % there with 28.8 mW of supply power. At this back-off the class-A pair sets the
+PAE through its DC power, and it draws most of the 15.2 mA that the IP takes at tt. Both attempts
+cut the pair's current at the replica source xmpdrv and raise the differential load at the
+drains, so that the pair reaches 3 dBm with less current swing while OP1dB at 1.62 V holds. The
+balun is left as it is, because its common-gate current sets the input match and must carry the
+input current at the 1 dB point.
+
+Every figure in this section comes from runs with driver_core extracted from its layout and the
+other blocks as schematics. Unless it is said to come from a run by hand in ngspice, it was made by
+
+::
+
+    signoff sim signoff/cacao_drive.toml BENCH --corner CORNER --samples 0
+
+with BENCH and CORNER as given in the tables. The mu row with k = 0.5 is the second run of the
+same sp command. The mismatch figure comes from
+``signoff sim signoff/cacao_drive.toml sp --corner ss_cold --samples 100 -j 2``. The circuit
+before the attempts gave 6.86 % and 28.8 mW in the p1db run at tt.
+
+Attempt 1, 4.0 mA a side into 471 ohm (failed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+xmpdrv was cut from 229 to 170 uA, which sets 4.0 mA in each side of the pair. The primary was
+raised from 23.7 to 28 nH and its MIM cut from 81 to 17.5 fF, which tunes the drains to
+471 ohm at tt in an AC run by hand.
+
+=========================================  =====  =======  ======  =======
+Figure (bench)                             tt     ss_cold  ss_hot  ff_cold
+=========================================  =====  =======  ======  =======
+PAE at 3 dBm output, % (p1db)              8.12   9.71     9.29    7.14
+Supply power up to 3 dBm, mW (p1db)        24.2   20.4     21.1    27.8
+OP1dB, dBm (p1db)                          5.63   5.47     5.40    5.35
+Gain at 2.44 GHz, dB (sp)                  18.4   19.7     17.5    20.7
+S11, worst over 2.40 to 2.48 GHz, dB (sp)  -24.8  -26.8    -19.4   -18.1
+mu, least from 0.1 to 10 GHz (sp)          1.028  1.022    1.024   1.030
+mu with k = 0.5 (sp)                       1.038  1.032    1.035   1.036
+Model gain error, dB (model)               0.052  none     0.026   0.108
+=========================================  =====  =======  ======  =======
+
+The mismatch run gave 100 of 100 stable samples at ss_cold, and the core, tran and startup rows
+held at all four corners. The model bench refused its fit at ss_cold, because the core's output
+sweep was already 0.055 dB compressed at its second level (-24 dB re 1 V), against the 0.05 dB
+that the bench allows for a small-signal reference. The model_gain row was therefore not
+measured there, and the attempt failed.
+
+The compression came from the larger primary and not from the lower current. The bench's output
+sweep, run by hand in ngspice at ss_cold on the extracted core, gave 0.055 dB at the second level
+with Lp = 28 nH at 170, 200 and 215 uA alike, 0.050 dB with 26 nH, and 0.013 dB with 23.7 nH at
+170 uA. An AC run by hand of the whole circuit at ss_cold puts the drains' common-mode resonance
+at 4.97 GHz with the primary of attempt 2 (23.7 nH) and at 4.55 GHz with that of attempt 1
+(28 nH), on either side of the second harmonic.
+
+Attempt 2, 3.8 mA a side into 455 ohm (kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+xmpdrv was cut to 160 uA, which sets 3.8 mA in each side of the pair. The primary stays at
+23.7 nH, and the load is raised instead on the secondary side. Ls falls from 3.5 to 3 nH with
+the same 0.98 pF secondary MIM, and the primary MIM falls from 81 to 35 fF, which tunes the drains
+to 455 ohm at tt, against 383 - j85 ohm before (AC runs by hand). The bench's output sweep, run by
+hand, then read 0.009 to 0.024 dB at its second level at the four corners, against 0.019 to
+0.031 dB before the attempts.
+
+=========================================  =====  =======  ======  =======
+Figure (bench)                             tt     ss_cold  ss_hot  ff_cold
+=========================================  =====  =======  ======  =======
+PAE at 3 dBm output, % (p1db)              8.36   9.95     9.53    7.33
+Supply power up to 3 dBm, mW (p1db)        23.5   19.8     20.5    27.0
+OP1dB, dBm (p1db)                          6.18   5.15     4.80    6.97
+Detector at 3 dBm output, mV (p1db)        117    141      114     123
+Gain at 2.44 GHz, dB (sp)                  17.8   19.2     17.0    20.1
+S12 at 2.44 GHz, dB (sp)                   -60.7  -58.4    -59.1   -63.1
+S11, worst over 2.40 to 2.48 GHz, dB (sp)  -24.7  -26.7    -19.3   -18.1
+mu, least from 0.1 to 10 GHz (sp)          1.035  1.027    1.029   1.040
+mu with k = 0.5 (sp)                       1.044  1.037    1.039   1.045
+Gain at -20 dBm input, dB (tran)           17.7   19.1     16.9    20.0
+Cn_eff/Cgd_eff (core)                      0.752  0.920    0.911   0.616
+Supply settling after pd, ns (startup)     144    169      165     122
+Model gain error, dB (model)               0.060  0.222    0.130   0.005
+=========================================  =====  =======  ======  =======
+
+The detector reading rose with every level at all four corners. The startup runs read no line
+above -226 dBV on the drain common mode and none above -230 dBm at rf_out. The mismatch run gave
+100 of 100 stable samples at ss_cold, with gain of 18.3 dB or more and mu of 1.025 or more. Every
+binding row holds at the corners run and the PAE is above 8 % at tt, so this attempt is kept and
+no third was made.
+
+The lower current has costs that no row sees. In the tran runs the second harmonic at -20 dBm
+input rose to -40.3 dBc at tt and -38.7 dBc at ss_cold, against -43.9 and -43.4 dBc in the
+cacao-drive datasheet (section Large-signal response). The internal node x rose to 0.39 V at tt
+and 0.47 V at ss_hot, against 0.36 and 0.44 V in the same datasheet (section Operating point),
+because vcas is unchanged while M3 carries less current. The cascode's Vds at 3 dBm output
+reached 2.24 V at ff_cold (p1db).
