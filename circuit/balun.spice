@@ -1,6 +1,6 @@
 * Active balun
 
-.subckt balun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd vss
+.subckt balun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd vss
 
 * Block DC at the input
 xcin rf_in src sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about 13 ohm in series at 2.44 GHz
@@ -13,9 +13,15 @@ xccs src g_cs sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF, passes 0.90 of 
 xrcs vb_cs g_cs vss sky130_fd_pr__res_high_po w=0.5 l=1.8 $ 1.9 kohm, 3.2 ns with the gate node at tt
 xmcs out_n g_cs vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=48 ad=27.84 as=27.84 pd=219.84 ps=219.84 $ 48 unit fingers, twice the common-gate device to make up its gmb and the gate divider
 
-* Equal loads
-xrlp vdd out_p vss sky130_fd_pr__res_high_po w=10 l=2.7 $ 130 ohm sets A near 1.5, and 10 um carries 2 mA
+* Equal tuned loads
+* The tank coils sit outside the block with the other lumped coils (tank_p and
+* tank_n to vdd). MIMs block their DC, so the devices keep the resistors' drop.
+xrlp vdd out_p vss sky130_fd_pr__res_high_po w=10 l=2.7 $ 130 ohm, with the 1.6 nH coil's loss a tank Q near 4, so the gain is below 0 dB under 1 GHz and above 6 GHz
 xrln vdd out_n vss sky130_fd_pr__res_high_po w=10 l=2.7 $ matches xrlp
+xctp out_p vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pF, with the device, coupling and gate load tunes 1.6 nH to 2.42 GHz at tt
+xctn out_n vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ matches xctp
+xcbp out_p tank_p sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, 6.5 ohm at 2.44 GHz, so the tank coil is 0.43 nH longer
+xcbn out_n tank_n sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ matches xcbp
 
 * Couple to the driver gates
 xcp out_p gate_p sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ 1.4 pF, passes 0.8 of the output into the driver gate

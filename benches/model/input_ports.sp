@@ -10,12 +10,14 @@ cref iref 0 0.5p
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
-* balun, input coil and bias
+* balun, its coils and bias
 * The bias generator belongs to this block because its decoupling and the
 * supply capacitor return to vss and vss_in, which the model joins to the
 * package.
-xbalun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
+xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
 xcoil src vss_in coil l=16n
+xtank_p vdd tank_p coil l=2.0n
+xtank_n vdd tank_n coil l=2.0n
 xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss vss_in bias
 
 * ports held at their DC levels

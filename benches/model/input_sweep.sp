@@ -14,9 +14,11 @@ rpd pd_drive pd 1k
 vsig sig 0 dc 0 sin(0 0.01 2.44g)
 rsig sig rf_in 50
 
-* balun, input coil and bias
-xbalun rf_in src gate_p gate_n vb_cg vb_cs vb_drv vdd 0 balun
+* balun, its coils and bias
+xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd 0 balun
 xcoil src 0 coil l=16n
+xtank_p vdd tank_p coil l=2.0n
+xtank_n vdd tank_n coil l=2.0n
 xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd 0 0 bias
 
 * driver gates as the load
