@@ -31,7 +31,7 @@ save v(gate_p) v(gate_n) v(rf_out)
 
 * step the differential source amplitude (dB re 1 V)
 let index = 0
-foreach level -46 -24 -20 -16 -13 -10 -8 -6 -4 -2 0
+foreach level -46 -34 -24 -20 -16 -13 -10 -8 -6 -4 -2 0
   let amplitude = 10^($level/20)/2
 
   * run each level from a fresh operating point
