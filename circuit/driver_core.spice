@@ -3,7 +3,7 @@
 .subckt driver_core gate_p gate_n drain_p drain_n vcas vss
 
 * common-source pair
-xm1 x_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ 24 fingers of 10 um give 55 mS at 5.5 mA
+xm1 x_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ 24 fingers of 10 um at 3.8 mA, a finger copied from the bias replica
 xm2 x_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ matches M1
 
 * cascodes

@@ -55,7 +55,7 @@ CN_WIRE = 0.4
 TRACK = 0.5
 TRACK_SPACE = 1.0
 VCAS = 0.4
-DRAIN = 2.0              # 5.5 mA DC plus the swing, doubled on met3
+DRAIN = 2.0              # 3.8 mA DC plus the swing, doubled on met3
 RING = 0.6
 STRAP = 1.5              # bottom side of the ring, where the sources return
 
