@@ -378,3 +378,39 @@ cacao-drive datasheet (section Large-signal response). The internal node x rose 
 and 0.47 V at ss_hot, against 0.36 and 0.44 V in the same datasheet (section Operating point),
 because vcas is unchanged while M3 carries less current. The cascode's Vds at 3 dBm output
 reached 2.24 V at ff_cold (p1db).
+
+Gain outside the band
+---------------------
+
+With resistive balun loads only the transformer limited the band, and the gain stayed above 0 dB
+from 0.36 to 0.43 GHz up to 6.1 to 7.9 GHz over the corners. The same wide band let the package
+loop through the grounds reach mu 0.936 at ff_cold near 3.1 GHz when k = 0.5 and 1 nH RF ground
+wires came together, where S12 rose to -35 dB and S22 was -1.5 dB. Each balun output is now a
+tank: the 130 ohm load in parallel with a MIM and a lumped coil (Q = 10) to vdd, loaded Q near 3
+to 4. The gain falls below 0 dB under 1 GHz and above 6 GHz at every corner, and the combined
+package case is stable. The sp bench (``signoff sim signoff/cacao_drive.toml sp --samples 0``,
+extracted core) gave these figures while the tank was tuned, with the driver pair still at its
+first 5.5 mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank
+     - Gain at 2.44 GHz (dB)
+     - Gain above 0 dB (GHz)
+   * - 2.5 nH, 0.8 pF MIM
+     - 15.8 to 18.2
+     - 1.09 to 1.26 up to 5.44 to 6.88
+   * - 1.8 nH, 1.9 pF MIM
+     - 16.1 to 19.1
+     - 1.20 to 1.34 up to 4.45 to 6.03
+   * - 1.6 nH, 2.3 pF MIM
+     - 15.3 to 19.0
+     - 1.24 to 1.38 up to 4.15 to 5.82
+
+The first tank was centred near 2.9 GHz and let ff_cold through to 6.9 GHz. The 1.6 nH tank met
+the band at every corner, but its coil carried the devices' DC, which raised their drain voltage
+by the 0.26 V of the resistor drop. The supply power at tt rose by 0.67 mW and PAE at tt fell
+from 8.12 to 7.85 % (p1db bench, tt). A 10 pF MIM now blocks the coil's DC, and the coil grew to
+2 nH to keep the tank tuned, so the balun keeps the operating point that its replicas were set
+for.
