@@ -185,6 +185,7 @@ def main():
 
     # small-signal figures of the model
     figure("model_gain_ss_db", model.gain_ss_db)
+    figure("model_compression_3dbm_db", model.gain_ss_db - model_gain)
     figure("model_s12_db", model.s12_db)
     figure("package_loop_db", model.gain_ss_db - without_package.gain_ss_db)
     figure("balun_fit_rms_db", balun.rms_error_db)

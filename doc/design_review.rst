@@ -244,3 +244,47 @@ found R24 to R30 in the revision. Unless a row says otherwise, the run that cove
      - minor
      - The worth bench reports an ideal-ground copy as well, labelled so.
      - make worth
+
+Tuned balun, lower driver current and the model bench
+-----------------------------------------------------
+
+The balun's loads became tanks, the driver pair dropped to 3.8 mA a side into a 455 ohm load,
+and the model bench was built. A reviewer who had no part in these changes read the
+specification, the plan and a description of the changes, worked them by hand and found R31 to
+R33. The same review checked the start-up time constants (1.6 ns for the tank, 3.5 to 3.8 ns for
+the gate feeds), found no slow or common-mode resonance in the tank, put the tank's centre at
+2.37 to 2.63 GHz over the MIM corners with the two halves moving together, and found that the
+0.05 dB refusal rule of the model's sweeps cannot void the row on a healthy circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The tank lowers the balun's gate transimpedance from about 84 to 60 ohm, so at ss_hot the
+       1 dB point moves up to about -10 dBm input, where the common-gate device swings about
+       2 mA on its 2 mA bias and the driver 3.5 mA on 3.8 mA. By hand, both stages reach their
+       class-A limits where op1db is read.
+     - serious
+     - None. The transistors hold the row with margin: op1db is 4.3 dBm at ss_hot in the p1db
+       bench, against at least 3 dBm. The common-gate current at that drive was not recorded.
+     - spec:op1db (p1db bench, ss_cold and ss_hot)
+   * - R32
+     - Supply power rises with drive, so PAE at 3 dBm computed from the idle power reads high.
+     - minor
+     - Already so. The p1db post reads the supply power at the 3 dBm point, interpolated between
+       the stepped levels.
+     - the pae stretch row (p1db bench, tt)
+   * - R33
+     - The block networks join exactly, so the row compares compression only, which is at most a
+       few tenths of a dB at the 3 dBm drive. A model with a flat AM-AM would still pass.
+     - minor
+     - The fits are tested on known curves, the model bench prints its own compression at the
+       drive (model_compression_3dbm_db), and the datasheet plots the model's whole curve against
+       the p1db levels.
+     - pytest (test_envelope); model bench figures; the datasheet's compression plot

@@ -90,6 +90,7 @@ The figures, all from the model unless named otherwise:
 | `model_gain_db`, `transistor_gain_db`, `transistor_pout_dbm` | the two gains there and the whole circuit's output |
 | `drive_dbm` | available input power that gives 3 dBm output in the model |
 | `model_gain_ss_db`, `model_s12_db` | small-signal gain and S12 of the composed network at 2.44 GHz |
+| `model_compression_3dbm_db` | the model's compression at `drive_dbm`, which bounds what a wrong AM-AM fit can move in `gain_error_db` |
 | `package_loop_db` | small-signal gain on the package less that with every pad on the bench ground |
 | `balun_fit_rms_db`, `core_fit_rms_db`, `core_fit_rms_deg` | RMS error of the compression fits |
 | `model_phase_3dbm_deg` | AM-PM at the 3 dBm drive |
