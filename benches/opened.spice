@@ -5,8 +5,8 @@
 * input stage, its shunt coil and its tank coils
 xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
 xcoil src vss_in coil l=16n
-xtank_p vdd tank_p coil l=2.0n
-xtank_n vdd tank_n coil l=2.0n
+xtank_p vss_in tank_p coil l=2.0n
+xtank_n vss_in tank_n coil l=2.0n
 
 * neutralized cascode pair and output transformer
 xcore core_gate_p core_gate_n drain_p drain_n vcas vss driver_core

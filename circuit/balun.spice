@@ -14,12 +14,14 @@ xrcs vb_cs g_cs vss sky130_fd_pr__res_high_po w=0.5 l=1.8 $ 1.9 kohm, 3.2 ns wit
 xmcs out_n g_cs vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=48 ad=27.84 as=27.84 pd=219.84 ps=219.84 $ 48 unit fingers, twice the common-gate device to make up its gmb and the gate divider
 
 * Equal tuned loads
-* The tank coils sit outside the block with the other lumped coils (tank_p and
-* tank_n to vdd). MIMs block their DC, so the devices keep the resistors' drop.
-xrlp vdd out_p vss sky130_fd_pr__res_high_po w=10 l=2.7 $ 130 ohm, with the 1.6 nH coil's loss a tank Q near 4, so the gain is below 0 dB under 1 GHz and above 6 GHz
+* The tank coils sit outside the block with the other lumped coils, from tank_p
+* and tank_n to vss_in. MIMs block their DC, so the devices keep the resistors'
+* drop, and the tanks return their RF current to the balun's own ground rather
+* than through the supply bond.
+xrlp vdd out_p vss sky130_fd_pr__res_high_po w=10 l=2.7 $ 130 ohm, with the 2 nH coil's loss a tank Q near 4, so the gain is below 0 dB under 1 GHz and above 6 GHz
 xrln vdd out_n vss sky130_fd_pr__res_high_po w=10 l=2.7 $ matches xrlp
-xctp out_p vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pF, with the device, coupling and gate load tunes 1.6 nH to 2.42 GHz at tt
-xctn out_n vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ matches xctp
+xctp out_p vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pF, with the device, coupling and gate load tunes the coil to about 2.45 GHz at tt
+xctn out_n vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ matches xctp
 xcbp out_p tank_p sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, 6.5 ohm at 2.44 GHz, so the tank coil is 0.43 nH longer
 xcbn out_n tank_n sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ matches xcbp
 

@@ -16,8 +16,8 @@ rpd pd_drive pd 1k
 * package.
 xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
 xcoil src vss_in coil l=16n
-xtank_p vdd tank_p coil l=2.0n
-xtank_n vdd tank_n coil l=2.0n
+xtank_p vss_in tank_p coil l=2.0n
+xtank_n vss_in tank_n coil l=2.0n
 xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd vss vss_in bias
 
 * ports held at their DC levels

@@ -17,8 +17,8 @@ rsig sig rf_in 50
 * balun, its coils and bias
 xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd 0 balun
 xcoil src 0 coil l=16n
-xtank_p vdd tank_p coil l=2.0n
-xtank_n vdd tank_n coil l=2.0n
+xtank_p 0 tank_p coil l=2.0n
+xtank_n 0 tank_n coil l=2.0n
 xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd 0 0 bias
 
 * driver gates as the load
