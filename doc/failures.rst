@@ -414,3 +414,29 @@ by the 0.26 V of the resistor drop. The supply power at tt rose by 0.67 mW and P
 from 8.12 to 7.85 % (p1db bench, tt). A 10 pF MIM now blocks the coil's DC, and the coil grew to
 2 nH to keep the tank tuned, so the balun keeps the operating point that its replicas were set
 for.
+
+Common-mode loop through the supply bond
+----------------------------------------
+
+The tanks first returned their MIMs and coils to vdd. ``make cmloop`` (extracted core) then gave a
+largest common-mode loop gain of 9.0, 9.3 and 9.7 dB near 1 GHz at tt, ss_cold and ff_cold, and
+gain margins of only 5.6, 3.9 and 3.5 dB, because the tanks' RF current joined the loop that the
+1 nH supply bond closes with the 20 pF supply decoupling. With the MIMs and coils returned to
+vss_in, the ground of the balun, the cmloop bench at ff_cold (``signoff sim
+signoff/cacao_drive.toml cmloop --corner ff_cold --samples 0``) gave a loop that never rises above
+-14.0 dB, with 16.0 dB of gain margin. The tanks' current in vss_in raises S12 at ff_cold from
+-63.7 to -57.3 dB (sp bench), still far inside the specification.
+
+Rapp fit of the 3.8 mA core
+---------------------------
+
+At 3.8 mA a side the core's gain stays flat to within 0.15 dB up to 0.19 V of differential gate
+drive, falls steeply through its 1 dB point and then keeps rising in output well into
+compression. No single Rapp curve follows both the knee and the tail. Fitted over every level of
+the output sweep, the model over-predicts the compression at the 3 dBm drive by 0.15 to 0.38 dB
+(model bench of the signoff run before the tanks moved to vss_in, tt to ff_cold), while its
+output 1 dB point stays within 0.1 to 0.8 dB of the p1db bench. A trial refit of the same sweeps
+over the levels within 3 dB of compression only, done offline on the stored records, took the
+3 dBm error to 0.03 to 0.12 dB but moved the model's output 1 dB point 0.2 to 1.1 dB above the
+transistors'. The fit over every level was kept, because the row passes with it and the model's
+compression curve and its 16QAM figures need the whole sweep.
