@@ -438,5 +438,5 @@ the output sweep, the model over-predicts the compression at the 3 dBm drive by 
 output 1 dB point stays within 0.1 to 0.8 dB of the p1db bench. A trial refit of the same sweeps
 over the levels within 3 dB of compression only, done offline on the stored records, took the
 3 dBm error to 0.03 to 0.12 dB but moved the model's output 1 dB point 0.2 to 1.1 dB above the
-transistors'. The fit over every level was kept, because the row passes with it and the model's
-compression curve and its 16QAM figures need the whole sweep.
+transistors'. The fit over every level was kept, because it follows the transistors' 1 dB point
+more closely and the row passes with it.
