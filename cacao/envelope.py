@@ -146,7 +146,7 @@ def fit_saleh(scaled, phase):
     return float(best.x[0]), float(best.x[1])
 
 
-def fit_compression(amplitude, transfer, small_levels=1):
+def fit_compression(amplitude, transfer, small_levels=1, deepest_db=None):
     """Rapp AM-AM and Saleh AM-PM fitted to a block's drive sweep.
 
     amplitude is the drive amplitude of each level (V peak, rising) and
@@ -155,6 +155,11 @@ def fit_compression(amplitude, transfer, small_levels=1):
     levels. A sweep that never compresses by LINEAR_COMPRESSION_DB keeps a
     flat AM-AM (a0 infinite), because its knee and smoothness cannot be
     told apart.
+
+    With deepest_db set, only the levels compressed by at most that much
+    enter the fit, so a curve whose deep tail no Rapp curve follows is
+    still fitted where it is used. The model still answers up to the
+    largest swept amplitude, and the RMS errors cover every level.
     """
     amplitude, transfer, small_levels = checked_sweep(amplitude, transfer, small_levels)
     small_signal = complex(np.mean(transfer[:small_levels]))
@@ -164,18 +169,30 @@ def fit_compression(amplitude, transfer, small_levels=1):
     limit = float(amplitude[-1])
     scaled = amplitude / limit
 
+    # choose the levels to fit
+    fitted = np.ones(amplitude.size, dtype=bool)
+    if deepest_db is not None:
+        deepest_db = positive_number(deepest_db, "deepest compression")
+        fitted = -gain_db <= deepest_db
+        if not np.all(fitted[:np.count_nonzero(fitted)]):
+            raise MeasurementError(f"the compression is not monotonic within {deepest_db:g} dB")
+        if np.count_nonzero(fitted) < LEAST_LEVELS:
+            raise MeasurementError(
+                f"{np.count_nonzero(fitted)} levels lie within {deepest_db:g} dB of compression, "
+                f"at least {LEAST_LEVELS} needed")
+
     # fit AM-AM unless the sweep stays nearly linear
-    largest = float(-np.min(gain_db))
+    largest = float(-np.min(gain_db[fitted]))
     if largest < LINEAR_COMPRESSION_DB:
         a0, p = np.inf, np.nan
         note = f"the sweep compresses by at most {largest:.3f} dB, so the AM-AM is taken as flat"
     else:
-        knee, p = fit_rapp(scaled, gain_db)
+        knee, p = fit_rapp(scaled[fitted], gain_db[fitted])
         a0 = knee * limit
         note = ""
 
     # fit AM-PM
-    a, b = fit_saleh(scaled, phase)
+    a, b = fit_saleh(scaled[fitted], phase[fitted])
     alpha, beta = a / limit ** 2, b / limit ** 2
 
     # report the fit error over every level
@@ -186,7 +203,7 @@ def fit_compression(amplitude, transfer, small_levels=1):
         small_signal=small_signal,
         rms_error_db=float(np.sqrt(np.mean(gain_error ** 2))),
         rms_error_deg=float(np.sqrt(np.mean(phase_error ** 2))),
-        largest_compression_db=largest,
+        largest_compression_db=float(-np.min(gain_db)),
         note=note,
     )
 

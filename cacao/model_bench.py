@@ -26,6 +26,9 @@ TARGET_DBM = 3.0
 CURVE_STEP_DB = 0.1
 CURVE_START_DBM = -40.0
 
+# levels within this compression enter the fits
+FIT_DEEPEST_DB = 3.0
+
 INPUT_PORTS = ["rf_in", "gate_p", "gate_n", "vcas", "vdd", "vss", "vss_in"]
 OUTPUT_PORTS = ["gate_p", "gate_n", "vcas", "vdd", "vss", "vss_out", "rf_out"]
 PACKAGE_PORTS = ["vdd", "vss", "vss_in", "vss_out"]
@@ -163,9 +166,11 @@ def main():
     simulate(folder, "input_sweep")
     simulate(folder, "output_sweep")
     balun = fit_compression(*read_sweep(folder, "input_sweep", "v(sig)", "gate", TONE_HZ, CYCLES,
-                                        len(levels_of("input_sweep"))))
+                                        len(levels_of("input_sweep"))),
+                            deepest_db=FIT_DEEPEST_DB)
     core = fit_compression(*read_sweep(folder, "output_sweep", "gate", "v(rf_out)", TONE_HZ,
-                                       CYCLES, len(levels_of("output_sweep"))))
+                                       CYCLES, len(levels_of("output_sweep"))),
+                           deepest_db=FIT_DEEPEST_DB)
 
     # build the model and find its 3 dBm drive
     model = DriverModel(composition, balun, core, frequency=TONE_HZ)

@@ -433,10 +433,11 @@ Rapp fit of the 3.8 mA core
 At 3.8 mA a side the core's gain stays flat to within 0.15 dB up to 0.19 V of differential gate
 drive, falls steeply through its 1 dB point and then keeps rising in output well into
 compression. No single Rapp curve follows both the knee and the tail. Fitted over every level of
-the output sweep, the model over-predicts the compression at the 3 dBm drive by 0.15 to 0.38 dB
-(model bench of the signoff run before the tanks moved to vss_in, tt to ff_cold), while its
-output 1 dB point stays within 0.1 to 0.8 dB of the p1db bench. A trial refit of the same sweeps
-over the levels within 3 dB of compression only, done offline on the stored records, took the
-3 dBm error to 0.03 to 0.12 dB but moved the model's output 1 dB point 0.2 to 1.1 dB above the
-transistors'. The fit over every level was kept, because it follows the transistors' 1 dB point
-more closely and the row passes with it.
+the output sweep, as first built, the model over-predicted the compression at the 3 dBm drive,
+and the model bench of the signoff run read gain_error_db as 0.27, 0.47, 0.27 and 0.13 dB at tt,
+ss_cold, ss_hot and ff_cold, with the model's output 1 dB point 0.48 dB below, 0.33 dB below,
+0.09 dB above and 0.81 dB below the p1db bench's. Refitted offline on the same stored sweeps over
+the levels within 3 dB of compression only, the errors at the 3 dBm drive fell to 0.02 to 0.12 dB
+and the 1 dB points moved to within 0.2 to 0.7 dB, all above the transistors'. The fits now take
+the levels within 3 dB of compression. The model still answers over the whole sweep, and the
+RMS fit errors that the bench prints cover every level, so they show the misfit of the tail.

@@ -179,6 +179,32 @@ def test_nearly_linear_sweep_keeps_a_flat_am_am():
     assert np.angle(fit(0.2)) == pytest.approx(0.3 * 0.04, rel=1e-3), "AM-PM kept"
 
 
+def test_fit_within_a_compression_depth():
+    amplitude = np.geomspace(1e-3, 1.2, 30)
+    transfer = synthetic_sweep(0.5, 2.5, 0.1, 0.3, amplitude)
+
+    # bend the tail past 3 dB, as a class-AB pair does when its output keeps rising
+    gain_db = 20 * np.log10(abs(transfer / transfer[0]))
+    tail = -gain_db > 3.0
+    transfer[tail] *= 10 ** ((-gain_db[tail] - 3.0) * 0.5 / 20)
+    print("a Rapp knee is recovered from the levels within 3 dB, with a different tail beyond")
+    whole = fit_compression(amplitude, transfer)
+    within = fit_compression(amplitude, transfer, deepest_db=3.0)
+    assert within.a0 == pytest.approx(0.5, rel=1e-3)
+    assert within.p == pytest.approx(2.5, rel=1e-3)
+    assert abs(whole.p - 2.5) > 0.1, "the whole sweep pulls the fit off the knee"
+    assert within.limit == amplitude[-1]
+    assert within.largest_compression_db == pytest.approx(-np.min(20 * np.log10(abs(transfer / transfer[0]))))
+
+    # refuse too few levels within the depth
+    sparse = np.array([0.001, 0.1, 0.35, 0.45, 0.55, 0.65, 0.8, 1.0])
+    sparse_transfer = synthetic_sweep(0.5, 2.5, 0.1, 0.3, sparse)
+    with pytest.raises(MeasurementError, match="2 levels lie within 0.1 dB"):
+        fit_compression(sparse, sparse_transfer, deepest_db=0.1)
+    with pytest.raises(MeasurementError):
+        fit_compression(amplitude, transfer, deepest_db=-1.0)
+
+
 def test_call_beyond_the_sweep_refused():
     amplitude = np.geomspace(1e-3, 1.0, 20)
     fit = fit_compression(amplitude, synthetic_sweep(0.5, 2.0, 0.1, 0.3, amplitude))

@@ -80,7 +80,7 @@ The model bench is a command, `python3 -m cacao.model_bench`, that signoff runs 
 | `output_sweep.sp` | the output block driven differentially through 100 ohm a side at the levels of its `foreach level` line (dB re 1 V), into 50 ohm |
 | `whole.sp` | the whole circuit on the package, in transient, at the drive that gives 3 dBm in the model |
 
-Each port deck holds every port with an ideal source at the pin's DC level and drives one port at a time with 1 V in an .ac run, so each record `BLOCK_port_NODE.txt` is one column of the admittance matrix. A .sp port would load the operating point with its 50 ohm, which the supply and ground pins cannot take. The networks are joined at their nodes with scikit-rf (cacao/network.py), rf_in and rf_out are terminated in 50 ohm, and the gate voltages are read from probe ports. The sweeps give the compression of each block normalized to its lowest level, fitted with Rapp AM-AM and a Saleh AM-PM term (cacao/envelope.py). The model refuses a drive beyond either sweep.
+Each port deck holds every port with an ideal source at the pin's DC level and drives one port at a time with 1 V in an .ac run, so each record `BLOCK_port_NODE.txt` is one column of the admittance matrix. A .sp port would load the operating point with its 50 ohm, which the supply and ground pins cannot take. The networks are joined at their nodes with scikit-rf (cacao/network.py), rf_in and rf_out are terminated in 50 ohm, and the gate voltages are read from probe ports. The sweeps give the compression of each block normalized to its lowest level, fitted with Rapp AM-AM and a Saleh AM-PM term (cacao/envelope.py) over the levels within 3 dB of compression, because the core's deep tail follows no Rapp curve. The model refuses a drive beyond either sweep.
 
 The figures, all from the model unless named otherwise:
 
@@ -92,7 +92,7 @@ The figures, all from the model unless named otherwise:
 | `model_gain_ss_db`, `model_s12_db` | small-signal gain and S12 of the composed network at 2.44 GHz |
 | `model_compression_3dbm_db` | the model's compression at `drive_dbm`, which bounds what a wrong AM-AM fit can move in `gain_error_db` |
 | `package_loop_db` | small-signal gain on the package less that with every pad on the bench ground |
-| `balun_fit_rms_db`, `core_fit_rms_db`, `core_fit_rms_deg` | RMS error of the compression fits |
+| `balun_fit_rms_db`, `core_fit_rms_db`, `core_fit_rms_deg` | RMS error of the compression fits over every level of each sweep, the tail beyond the fitted levels included |
 | `model_phase_3dbm_deg` | AM-PM at the 3 dBm drive |
 | `model_ip1db_dbm`, `model_op1db_dbm` | 1 dB point of the model curve, on a 0.1 dB grid from -40 dBm |
 | `model_acpr_dbc`, `model_acpr_input_dbc`, `model_evm_pct`, `model_papr_db` | 16QAM at 2 MBaud through a raised-cosine filter (roll-off 0.35, seed 2440) at 3 dBm average output: the worse adjacent channel (3 MHz offset, 2.7 MHz wide), the same of the drive, the EVM at the symbol centres and the drive's peak-to-average ratio |
