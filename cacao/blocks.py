@@ -7,7 +7,7 @@ import numpy as np
 import skrf
 
 from .errors import MeasurementError
-from .records import read_wrdata
+from .records import numbered_records, read_wrdata
 from .tone import harmonics
 
 PORT_REFERENCE_OHM = 50.0
@@ -88,29 +88,13 @@ def read_block_network(folder, block, ports):
     return network
 
 
-def sweep_files(folder, stem):
-    """The STEM_N.txt records, in order of N, which must run from 0 without a gap."""
-    folder = Path(folder)
-    found = {}
-    for path in folder.glob(f"{stem}_*.txt"):
-        match = re.fullmatch(rf"{re.escape(stem)}_(\d+)\.txt", path.name)
-        if match:
-            found[int(match.group(1))] = path
-    if not found:
-        raise MeasurementError(f"{folder}: no {stem}_N.txt records")
-    gaps = sorted(set(range(max(found) + 1)) - set(found))
-    if gaps:
-        raise MeasurementError(f"{folder}: {stem}_{gaps[0]}.txt is missing")
-    return [found[index] for index in sorted(found)]
-
-
 def read_sweep(folder, stem, drive, response, tone_hz, cycles, levels):
     """Drive amplitude and complex transfer (response over drive) of each level.
 
     Both are fundamentals over the last whole cycles of each record. The
     number of levels must be exactly that of the bench.
     """
-    paths = sweep_files(folder, stem)
+    paths = numbered_records(folder, stem)
     if len(paths) != levels:
         raise MeasurementError(f"{folder}: {len(paths)} {stem} records, the bench runs {levels}")
     amplitude, transfer = [], []

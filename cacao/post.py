@@ -1,7 +1,6 @@
 # Post-processing of the sign-off benches
 
 import os
-import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -11,7 +10,7 @@ import numpy as np
 from .compression import (compression_point, largest_up_to_output, small_signal_gain,
                           sorted_levels, value_at_output)
 from .errors import MeasurementError
-from .records import read_wrdata
+from .records import numbered_records, read_wrdata
 from .settling import recovery_time, settle_time, window_average
 from .tone import (cycle_amplitudes, cycle_average, cycle_peak, dbm50, dbv, harmonics, largest_line,
                    power_dbm)
@@ -153,17 +152,7 @@ def post_tran(folder, drive):
 
 def level_files(folder):
     """The p1db_N.txt files, in order of N, which must run from 0 without a gap."""
-    found = {}
-    for path in folder.glob("p1db_*.txt"):
-        match = re.fullmatch(r"p1db_(\d+)\.txt", path.name)
-        if match:
-            found[int(match.group(1))] = path
-    if not found:
-        raise MeasurementError(f"{folder}: no p1db_N.txt files")
-    gaps = sorted(set(range(max(found) + 1)) - set(found))
-    if gaps:
-        raise MeasurementError(f"{folder}: p1db_{gaps[0]}.txt is missing")
-    return [found[index] for index in sorted(found)]
+    return numbered_records(folder, "p1db")
 
 
 def measure_level(path, drive):

@@ -1,5 +1,6 @@
 # ngspice wrdata records
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -75,3 +76,19 @@ def window_record(time, values, start, stop):
             f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the record "
             f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
     return time, values
+
+
+def numbered_records(folder, stem):
+    """The STEM_N.txt records, in order of N, which must run from 0 without a gap."""
+    folder = Path(folder)
+    found = {}
+    for path in folder.glob(f"{stem}_*.txt"):
+        match = re.fullmatch(rf"{re.escape(stem)}_(\d+)\.txt", path.name)
+        if match:
+            found[int(match.group(1))] = path
+    if not found:
+        raise MeasurementError(f"{folder}: no {stem}_N.txt records")
+    gaps = sorted(set(range(max(found) + 1)) - set(found))
+    if gaps:
+        raise MeasurementError(f"{folder}: {stem}_{gaps[0]}.txt is missing")
+    return [found[index] for index in sorted(found)]
