@@ -3,10 +3,12 @@ cacao-drive datasheet
 
 cacao-drive is a 2.44 GHz differential PA driver for a low-power radio transmitter on SKY130. It
 takes a tone or a modulated carrier from a 50 ohm single-ended source and delivers it to a 50 ohm
-single-ended load with 17.7 to 21.5 dB of power gain over the corners, and its output 1 dB
-compression point lies at 6 dBm or more at every corner.
+single-ended load with 13.7 to 16.8 dB of power gain over the corners, and its output 1 dB
+compression point lies at 4.5 dBm or more at every corner. It draws 12.2 mA at 1.8 V and 27 C with
+a small input, and reaches 3 dBm of output with 8.2 % power-added efficiency.
 
-A common-gate/common-source active balun turns the single-ended input into a differential drive.
+A common-gate/common-source active balun turns the single-ended input into a differential drive,
+and its tuned loads confine the gain to the band.
 A differential cascode pair (driver_core) amplifies it, with two cross-coupled MIM capacitors
 (Cn1, Cn2) that cancel the gate-drain capacitance of its common-source devices. A centre-tapped
 transformer with a tuned secondary returns the signal to one end at rf_out. A replica bias
@@ -23,9 +25,9 @@ source-follower envelope detector reports the output level on vdet against vdet_
      (coil, balun)                      iref ┘  └ pd     vss (core, bias,    vss_out (secondary
                                                           detector)           and its MIM)
 
-The circuit uses the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The input coil and
-the output transformer are lumped models with a Q of 10 at 2.44 GHz and lie outside the drawn
-core. Only driver_core is drawn.
+The circuit uses the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The input coil,
+the two tank coils of the balun and the output transformer are lumped models with a Q of 10 at
+2.44 GHz and lie outside the drawn core. Only driver_core is drawn.
 
 Ports
 -----
@@ -101,7 +103,7 @@ The project holds the IP to these rows of its own at every corner:
    :start-after: .. begin project
    :end-before: .. end project
 
-Every row is met at every corner where it applies, except the PAE stretch row at tt. A blank cell
+Every row is met at every corner where it applies, the two stretch rows included. A blank cell
 is a corner where the row does not apply. The quiet rows read -230 dBm and -243 dBV when the
 record after power-up holds no resolved signal at all, because the measurement then reports its
 1 pV floor.
@@ -116,9 +118,9 @@ the input. Its figures are averages over the last 8.5 ns of the 43.5 ns record.
    :start-after: .. begin operating
    :end-before: .. end operating
 
-The headroom budget places x between 0.35 and 0.40 V. It holds at tt and ss_cold only, because
-the vcas diode drifts more with temperature than M3 does. The op1db row still holds at both ss
-corners.
+The headroom budget places x between 0.35 and 0.40 V. It holds at tt and ss_cold only (0.47 V at
+ss_hot, 0.32 V at ff_cold), because the vcas diode drifts more with temperature than M3 does. The
+op1db row still holds at both ss corners.
 
 Small-signal response
 ---------------------
@@ -133,10 +135,12 @@ S11 are in the results table.
 .. image:: sparameters.png
 
 The dashed line is the S21 of the model's linear part at tt, composed from the block networks
-and the package (see the model below). The gain stays above 0 dB from about 0.4 GHz to between 6
-and 7.7 GHz. The balun loads are resistive and only the transformer band-limits the response,
-so you should expect gain well outside the 2.4 GHz band and filter after the IP if your system
-needs it.
+and the package (see the model below). Each balun output is a tank: its 130 ohm load in parallel
+with a 2.3 pF MIM and a 2 nH lumped coil behind a 10 pF DC block, tuned near 2.44 GHz with a loaded
+Q near 4. The tanks return to vss_in, the balun's own ground. With the transformer they hold the
+gain above 0 dB only from 1.59 to 1.70 GHz up to 3.68 to 5.74 GHz over the corners, so the gain is
+below 0 dB under 1 GHz and above 6 GHz. The tanks detune with the MIM corner, and the gain at
+2.44 GHz is then up to about 1 dB below the tank's peak at the ss and ff corners.
 
 Neutralization
 --------------
@@ -161,22 +165,26 @@ because it sets the Cn units to 1 aF by their schematic names. It holds one copy
 the package and one on an ideal ground, the latter labelled so, and takes the input admittance
 of each core in circuit from the differential gate currents.
 
-==========================================  ===============  ===============  ===============  ===============
-Figure (make worth, schematic core)         tt               ss_cold          ss_hot           ff_cold
-==========================================  ===============  ===============  ===============  ===============
-Gain with / without Cn, package (dB)        19.17 / 19.08    20.64 / 20.54    18.39 / 18.31    21.30 / 21.29
-Gain with / without Cn, ideal ground (dB)   18.58 / 18.51    19.96 / 19.88    17.77 / 17.72    20.78 / 20.77
-S12 with / without Cn, package (dB)         -61.1 / -60.8    -58.8 / -58.4    -59.5 / -59.1    -63.3 / -63.3
-S12 with / without Cn, ideal ground (dB)    -89.0 / -77.2    -100.7 / -79.1   -101.5 / -79.2   -88.1 / -80.1
-Input C per gate with / without Cn (fF)     365 / 371        361 / 366        352 / 353        375 / 376
-Input G per gate with / without Cn (mS)     0.028 / 0.131    0.005 / 0.149    0.006 / 0.168    0.003 / 0.011
-==========================================  ===============  ===============  ===============  ===============
+============================================  ===============  ===============  ===============  ===============
+Figure (make worth, schematic core)           tt               ss_cold          ss_hot           ff_cold
+============================================  ===============  ===============  ===============  ===============
+Gain with / without Cn, package (dB)          14.63 / 14.60    15.92 / 15.87    13.64 / 13.60    15.83 / 15.83
+Gain with / without Cn, ideal ground (dB)     14.41 / 14.37    15.53 / 15.49    13.27 / 13.25    15.75 / 15.75
+S12 with / without Cn, package (dB)           -61.7 / -62.6    -59.7 / -60.2    -60.5 / -60.9    -60.8 / -61.1
+S12 with / without Cn, ideal ground (dB)      -91.9 / -79.9    -104.2 / -82.0   -104.9 / -82.2   -92.0 / -83.9
+Input C per gate with / without Cn (fF)       360 / 364        358 / 362        347 / 349        370 / 370
+Input G per gate, ideal ground (mS)           0.024 / 0.110    0.003 / 0.125    0.006 / 0.152    0.003 / 0.010
+Input G per gate, package (mS)                0.018 / 0.089    0.002 / 0.112    0.004 / 0.142    -0.007 / -0.016
+============================================  ===============  ===============  ===============  ===============
 
-On the ideal ground Cn improves S12 by 8 to 22 dB, which is the core's own reverse path. On the
-package the grounds set S12 near -60 dB, and Cn moves it by under 0.4 dB. Cn moves the gain by
-under 0.1 dB and cuts the input conductance of each gate by a factor of 3 to 30. The S12 row
-would be met without Cn too. The balun drives each gate from about 60 ohm, so even a Cn ten times
-too large leaves the loop through both capacitors far below unity in this topology.
+On the ideal ground Cn improves S12 by 8 to 23 dB, which is the core's own reverse path. On the
+package the grounds set S12 near -60 dB, and Cn changes it by at most 1 dB, slightly for the
+worse, because the ground path dominates and adds with another phase. Cn moves the gain by under
+0.1 dB and cuts the input conductance of each gate by a factor of 3 to 40 on the ideal ground.
+The S12 row would be met without Cn too. On the package at ff_cold each gate shows a small negative
+conductance with or without Cn (about -140 kohm), which the balun's low drive resistance swamps.
+The balun drives each gate from about 60 ohm, so even a Cn ten times too large leaves the loop
+through both capacitors far below unity in this topology.
 
 Stability
 ---------
@@ -189,7 +197,8 @@ so the sp post also gives K and mu over the frequencies where the gain is above 
    :start-after: .. begin stability
    :end-before: .. end stability
 
-The least in-band mu lies at the low band edge, where mu is again set by abs(S22). The
+In band, mu is least near 3.3 to 3.5 GHz at tt and the ss corners and at the low band edge at
+ff_cold, where abs(S22) is about -2.4 dB (sp bench of the signoff run). The
 stability_mc row runs 100 fixed-seed mismatch samples at ss_cold, and the mu_coupled row runs the
 sp bench with k = 0.5 between vss and each RF ground wire, the package crossing that sets the
 loop gain through the grounds.
@@ -203,20 +212,19 @@ resistance at the two drains.
 ==========================================  =======  =======  =======
 Figure (make cmloop, extracted core)        tt       ss_cold  ff_cold
 ==========================================  =======  =======  =======
-Loop gain at 10 MHz (dB)                    -41.5    -41.0    -39.8
-Largest loop gain (dB)                      7.8      7.9      8.2
-at (GHz)                                    1.01     0.96     1.08
-Phase margin (degrees)                      89       87       91
-Gain margin (dB)                            15.0     15.4     10.9
-Least drain common-mode resistance (ohm)    -2.6     -2.6     -5.8
-at (GHz)                                    1.68     1.56     2.06
+Loop gain at 10 MHz (dB)                    -43.5    -43.1    -41.6
+Largest loop gain (dB)                      -15.8    -15.0    -14.0
+at (GHz)                                    1.03     0.96     2.48
+Gain margin (dB)                            16.6     15.6     16.0
+Least drain common-mode resistance (ohm)    -1.6     -3.5     -2.6
+at (GHz)                                    10.9     10.1     2.54
 ==========================================  =======  =======  =======
 
-The loop gain above 0 dB comes from the 1 nH vdd bond resonating with the 20 pF vdd decoupling
-near 1 GHz. The margins hold at every corner run, and the startup bench sees no common-mode line
-after power-up. The drain common-mode resistance is slightly negative near 2 GHz, so you must not
-load the drains in common mode with a low-loss resonance (about 2.5 ohm in series with 4 pF
-would oscillate).
+The common-mode loop stays at least 14 dB below unity at every frequency and corner run, so it has
+no phase margin to give. It rose to about +9 dB near 1 GHz, from the 1 nH supply bond with the
+20 pF supply decoupling, while the balun's tanks still returned to vdd, and the tanks now return to
+vss_in (see Design failures). The drain common-mode resistance is slightly negative at a few
+frequencies, so you must not load the drains in common mode with a low-loss resonance there.
 
 Compression
 -----------
@@ -248,26 +256,26 @@ the output tone stays within 0.1 dB of its level before the overdrive.
 ==========================================  =======  =======  =======  =======
 Figure (make overdrive, extracted core)     tt       ss_cold  ss_hot   ff_cold
 ==========================================  =======  =======  =======  =======
-Supply current at -20 dBm (mA)              15.5     14.5     14.9     16.5
-Supply current at +10 dBm (mA)              35.6     34.5     32.7     40.6
-Output at +10 dBm input (dBm)               13.0     12.6     12.1     14.0
-Vds of M3, peak at +10 dBm input (V)        4.65     4.07     3.77     5.71
-Recovery after the drive falls (ns)         41       50       25       38
+Supply current at -20 dBm (mA)              12.2     11.3     11.6     13.0
+Supply current at +10 dBm (mA)              31.3     30.7     28.6     34.5
+Output at +10 dBm input (dBm)               10.9     11.1     10.6     10.7
+Vds of M3, peak at +10 dBm input (V)        3.98     3.89     3.45     4.86
+Recovery after the drive falls (ns)         34       38       41       24
 ==========================================  =======  =======  =======  =======
 
 The class-A pair draws more than twice its idle current when it is driven into saturation, and
-its output tone returns within 0.1 dB of its earlier level 25 to 50 ns after the drive falls.
+its output tone returns within 0.1 dB of its earlier level 24 to 41 ns after the drive falls.
 
 The drains idle at vdd through the centre tap and swing above it, so the cascodes carry more than
 the 1.8 V for which the kit makes nfet_01v8. The p1db bench takes the peak over the settled cycles
-of each level, interpolated at 3 dBm of output and at its top level, which is -9 dBm of input at
-every corner.
+of each level, interpolated at 3 dBm of output and at its top level, which is -7 dBm of input at
+tt, -9 dBm at ss_cold and -8 dBm at ss_hot and ff_cold.
 
 .. include:: results.rst
    :start-after: .. begin stress
    :end-before: .. end stress
 
-The rated 3 dBm operation already exceeds 1.8 V of Vds at tt and ff_cold, and the stress grows
+The rated 3 dBm operation already exceeds 1.8 V of Vds at every corner, and the stress grows
 fast past the 1 dB point. The specification restricts the design to the 1.8 V devices, so this is
 stated here and not designed out. You should keep the drive below the input 1 dB point in use.
 
@@ -295,14 +303,15 @@ held at its DC level and one port at a time is driven. The bias levels come from
 of the bias generator. Every port refers to the bench ground, and ports of the same name are
 joined, so the composition carries the loop through the ground and supply wires that neither
 block bench sees alone. The package_loop_db figure is the model's small-signal gain on the package
-minus its gain with every pad shorted to the bench ground. It is 0.57 to 0.71 dB, so a model
-without the package would use most of the 1 dB that the model_gain row allows.
+minus its gain with every pad shorted to the bench ground. It is 0.35 to 0.55 dB, so a model
+without the package would use half of the 1 dB that the model_gain row allows.
 
 Each block also has a transient drive sweep at 2.44 GHz, one level a run from a fresh operating
 point. The balun is driven from 50 ohm at -40 to 0 dBm of available power into the driver's
 gate load. The core is driven differentially through 100 ohm a side, near the balun's output
 resistance, into the transformer and 50 ohm. Each sweep is normalized to its lowest level and
-fitted with a Rapp AM-AM and a Saleh AM-PM term. The model finds the drive that gives 3 dBm of
+fitted with a Rapp AM-AM and a Saleh AM-PM term over its levels within 3 dB of compression, the
+range in which the model is judged and the 1 dB point lies. The model finds the drive that gives 3 dBm of
 output, and one whole-circuit transient on the package at that drive gives the transistor gain.
 The difference is the model_gain row, at most 1 dB at every corner. No whole-circuit run enters
 the fit.
@@ -311,20 +320,21 @@ the fit.
    :start-after: .. begin model
    :end-before: .. end model
 
-The model's gain at the 3 dBm drive lies within 0.08 dB of the transistors' at every corner, and
-its small-signal gain follows the sp bench within 0.01 dB. Its S12 lies about 0.3 dB below the sp
-bench's. Its output 1 dB point
-lies within 0.6 dB of the p1db bench's, lower at the ss corners and higher at tt and ff_cold, so
-the model is closest to the transistors near the 3 dBm point where it is judged. Note these limits
-before you use it:
+The model's gain at the 3 dBm drive lies within 0.17 dB of the transistors' at every corner, and
+its small-signal gain follows the sp bench within 0.01 dB. Its S12 lies up to 0.2 dB away from the
+sp bench's. Its output 1 dB point lies 0.2 to 0.7 dB above the p1db bench's, so the model is
+closest to the transistors near the 3 dBm point where it is judged. Note these limits before you
+use it:
 
 * It is memoryless. The bias lines, the detector's hold capacitor and the supply decoupling have
   time constants that the model leaves out, so it says nothing of memory effects or of signals
   much wider than the 2 MBaud signal below.
 * It answers only within the swept drive. It refuses any drive beyond the end of either block's
   sweep, so its curve ends where the first of the two sweeps ends.
-* Its AM-PM is one Saleh term for each block. The core's fit error is given above in degrees, and
-  the model's phase carries that error.
+* Past 3 dB of compression it extrapolates its fits. The core's output keeps rising there, which
+  no Rapp curve follows, so the model compresses too much in that tail, and its AM-PM term runs
+  far off (the fit errors above cover every level of the sweep, the tail included, up to 12.8
+  degrees RMS at ff_cold).
 * The core's compression is measured with 100 ohm a side at the gates, not with the balun's own
   output impedance.
 * It gives no detector reading. The detector enters only as part of the output block's load.
@@ -348,7 +358,9 @@ figures, not transistor ones.
 The input spectrum is scaled to the same average power as the output. Its ACPR is the floor of
 the shaping filter and the spectral estimate, so the output's ACPR is regrowth in the driver. With
 a peak-to-average ratio of 6.3 dB, the peaks of a 3 dBm average output lie past the 1 dB point at
-every corner, so you should back off the average output if your system needs a lower ACPR or EVM.
+every corner and reach the tail where the model extrapolates, so these figures are estimates that
+lean towards too much regrowth. You should back off the average output if your system needs a
+lower ACPR or EVM.
 
 Detector
 --------
@@ -365,14 +377,14 @@ samples (seeds 1 to 100) at tt and at ss_cold.
 ==========================================  =======  =======
 Offset with no drive (make offset, mV)      tt       ss_cold
 ==========================================  =======  =======
-Mean over 100 samples                       0.15     0.16
-Sigma                                       3.71     3.73
-Largest sample                              9.34     9.40
+Mean over 100 samples                       -0.38    -0.39
+Sigma                                       3.39     3.41
+Largest sample, magnitude                   9.13     9.17
 ==========================================  =======  =======
 
-At tt the reading is 0.46 mV at -21 dBm of output, 47 mV at -1.3 dBm and 117 mV at 3 dBm. Three
-sigma of offset (11 mV) is therefore about 10 % of the reading at 3 dBm, and one sigma equals the
-reading near -12 dBm of output. To read low levels, you can take vdet - vdet_ref once with the IP
+At tt the reading is 0.20 mV at -24.8 dBm of output, 20.5 mV at -4.9 dBm and 117 mV at 3.0 dBm
+(p1db bench). Three sigma of offset (10 mV) is therefore about 9 % of the reading at 3 dBm, and one
+sigma equals the reading near -13 dBm of output. To read low levels, you can take vdet - vdet_ref once with the IP
 running (pd low) and no drive at rf_in, and subtract it.
 
 Power-down and start-up
@@ -391,30 +403,30 @@ Crossings
 specification's ranges, on the schematic and extracted core. The process, supply and temperature
 crossings come from the configuration benches/charac.toml. The core bench holds no package, so
 the package crossings leave it out. Every bench ran, and no case misses a row of the
-specification. The project row mu_coupled misses in one case that combines two crossings.
+specification or of the project.
 
 ============================================  ======  =======  =======  =======  ======  ======  =====
 Case (make crossings, extracted core)         Gain    S12      mu       K        Cn      Tone    x
 ============================================  ======  =======  =======  =======  ======  ======  =====
-tt                                            18.9    -57.7    1.029    14.22    0.752   18.7    0.36
-ss_cold                                       20.0    -56.2    1.023    11.06    0.919   19.8    0.36
-ss_hot                                        17.7    -56.9    1.025    15.97    0.911   17.6    0.44
-ff_cold                                       21.5    -59.0    1.032    6.43     0.616   21.3    0.30
-ss, 1.62 V, -40 C, R and C low                18.8    -57.5    1.037    12.80    0.666   18.7    0.36
-ff, 1.62 V, 85 C, R and C low                 16.1    -60.1    1.039    23.17    0.613   16.0    0.32
-ff, 1.98 V, -40 C, R and C high               22.8    -56.9    1.019    5.62     0.849   22.6    0.30
-tt, k = 0.5                                   19.1    -47.6    1.039    4.55     --      19.0    0.36
-tt, 1 nH RF grounds                           19.4    -48.7    1.018    4.30     --      19.2    0.36
-tt, k = 0.5 and 1 nH RF grounds               19.9    -39.4    1.030    1.54     --      --      --
-ss_cold, k = 0.5                              20.2    -46.3    1.033    3.34     --      20.0    0.36
-ss_cold, 1 nH RF grounds                      20.4    -47.3    1.015    3.37     --      20.2    0.36
-ss_cold, k = 0.5 and 1 nH RF grounds          20.9    -38.2    1.007    1.04     --      --      --
-ss_hot, k = 0.5                               17.9    -47.2    1.035    5.12     --      17.8    0.44
-ss_hot, 1 nH RF grounds                       18.1    -48.2    1.020    5.84     --      18.0    0.44
-ss_hot, k = 0.5 and 1 nH RF grounds           18.5    -39.2    1.033    1.80     --      --      --
-ff_cold, k = 0.5                              21.8    -48.5    1.040    2.62     --      21.6    0.30
-ff_cold, 1 nH RF grounds                      22.2    -49.6    1.011    2.19     --      21.9    0.30
-ff_cold, k = 0.5 and 1 nH RF grounds          22.9    -40.0    0.936    0.71     --      --      --
+tt                                            15.2    -57.0    1.068    17.82    0.752   15.1    0.39
+ss_cold                                       16.0    -55.4    1.056    16.16    0.920   16.0    0.38
+ss_hot                                        13.7    -56.0    1.060    23.19    0.911   13.7    0.47
+ff_cold                                       16.8    -57.3    1.068    10.14    0.616   16.8    0.32
+ss, 1.62 V, -40 C, R and C low                14.4    -55.8    1.068    14.11    0.666   14.4    0.38
+ff, 1.62 V, 85 C, R and C low                 11.5    -57.3    1.068    23.31    0.613   11.5    0.35
+ff, 1.98 V, -40 C, R and C high               18.6    -56.4    1.052    11.65    0.850   18.6    0.32
+tt, k = 0.5                                   15.2    -50.0    1.068    8.99     --      15.2    0.39
+tt, 1 nH RF grounds                           15.5    -48.8    1.031    7.00     --      15.5    0.39
+tt, k = 0.5 and 1 nH RF grounds               15.7    -42.4    1.068    3.66     --      --      --
+ss_cold, k = 0.5                              16.1    -47.4    1.068    7.76     --      16.1    0.38
+ss_cold, 1 nH RF grounds                      16.4    -46.7    1.024    6.36     --      16.4    0.38
+ss_cold, k = 0.5 and 1 nH RF grounds          16.7    -39.4    1.056    3.13     --      --      --
+ss_hot, k = 0.5                               13.8    -48.2    1.068    11.14    --      13.8    0.47
+ss_hot, 1 nH RF grounds                       14.1    -47.5    1.024    8.84     --      14.1    0.47
+ss_hot, k = 0.5 and 1 nH RF grounds           14.3    -40.2    1.060    4.49     --      --      --
+ff_cold, k = 0.5                              16.8    -51.6    1.068    5.28     --      16.8    0.32
+ff_cold, 1 nH RF grounds                      17.1    -49.2    1.040    4.36     --      17.1    0.32
+ff_cold, k = 0.5 and 1 nH RF grounds          17.3    -43.9    1.068    2.19     --      --      --
 ============================================  ======  =======  =======  =======  ======  ======  =====
 
 Gain and S12 (dB) are at 2.44 GHz, mu is the least from 0.1 to 10 GHz, K the least where the gain
@@ -423,11 +435,11 @@ from the tran bench. A dash marks a bench that the case did not run. The rows wi
 and 1 nH RF grounds come from the project row mu_coupled, which runs the sp bench at k = 0.5 on top
 of each case, so they hold both package crossings at once.
 
-The two package crossings together go beyond the ranges of the plan, and there the margin runs
-out. mu is 1.007 at ss_cold and 0.936 at ff_cold, where the IP is potentially unstable. This case
-stands on the sign-off's pending list. The ff corner with high capacitors has the highest gain (22.8 dB) and
-the least mu on the default package (1.019), and the ratio reaches 0.85 there. x falls to 0.30 V
-at the ff crossings, as at ff_cold.
+The two package crossings together go beyond the ranges of the plan, and the IP stays
+unconditionally stable there, with K in band of 2.19 at ff_cold. The ff crossing at 1.62 V and
+85 C has the least gain (11.5 dB), and the ff crossing with high capacitors has the greatest
+(18.6 dB) and a ratio of 0.85. x falls to 0.32 V at the ff crossing with high capacitors, as at
+ff_cold.
 
 Layout
 ------
@@ -464,6 +476,7 @@ Limits of this characterisation
 Only driver_core is drawn. The balun, bias and detector carry estimated wire capacitance on their
 RF nets. The extraction gives capacitance only, so inductive coupling between the drawn wires,
 and between the bond wires and the die, is invisible to every extracted figure. The transformer
-and the coils are lumped models with a Q of 10 and no coupling to each other or to the package.
+and the coils, the balun's tank coils among them, are lumped models with a Q of 10 and no coupling
+to each other or to the package.
 The modulation figures come from the model alone, with the limits given in its section, and no
 transistor run checks them.

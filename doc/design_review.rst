@@ -208,7 +208,7 @@ found R24 to R30 in the revision. Unless a row says otherwise, the run that cove
        0.7 dB at ff_cold.
      - serious
      - Block benches keep their ground pins, and the model joins them through the package.
-     - model bench figure package_loop_db (0.57 to 0.71 dB over the corners) and
+     - model bench figure package_loop_db (0.35 to 0.55 dB over the corners) and
        spec:model_gain
    * - R25
      - The Cn fault edits only the schematic, while the benches simulate the extracted layout.
@@ -271,8 +271,9 @@ the gate feeds), found no slow or common-mode resonance in the tank, put the tan
        2 mA on its 2 mA bias and the driver 3.5 mA on 3.8 mA. By hand, both stages reach their
        class-A limits where op1db is read.
      - serious
-     - None. The transistors hold the row with margin: op1db is 4.3 dBm at ss_hot in the p1db
-       bench, against at least 3 dBm. The common-gate current at that drive was not recorded.
+     - None. The transistors hold the row with margin: op1db is 4.9 dBm at ss_cold and 4.5 dBm at
+       ss_hot in the p1db bench, against at least 3 dBm. The common-gate current at that drive was
+       not recorded.
      - spec:op1db (p1db bench, ss_cold and ss_hot)
    * - R32
      - Supply power rises with drive, so PAE at 3 dBm computed from the idle power reads high.

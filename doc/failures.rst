@@ -439,5 +439,6 @@ ss_cold, ss_hot and ff_cold, with the model's output 1 dB point 0.48 dB below, 0
 0.09 dB above and 0.81 dB below the p1db bench's. Refitted offline on the same stored sweeps over
 the levels within 3 dB of compression only, the errors at the 3 dBm drive fell to 0.02 to 0.12 dB
 and the 1 dB points moved to within 0.2 to 0.7 dB, all above the transistors'. The fits now take
-the levels within 3 dB of compression. The model still answers over the whole sweep, and the
-RMS fit errors that the bench prints cover every level, so they show the misfit of the tail.
+the levels within 3 dB of compression, and the signoff run then read gain_error_db as 0.03, 0.17,
+0.14 and 0.07 dB. The model still answers over the whole sweep, and the RMS fit errors that the
+bench prints cover every level, so they show the misfit of the tail.

@@ -1,8 +1,8 @@
 # cacao-drive
 
-cacao-drive is a 2.44 GHz differential PA driver for a low-power radio transmitter, designed on SKY130 (sky130A). A common-gate/common-source active balun splits the 50 ohm single-ended input into a differential drive. A differential cascode pair amplifies it, with cross-coupled MIM capacitors cancelling the gate-drain (Miller) capacitance of its common-source devices. A centre-tapped transformer balun returns the signal to a 50 ohm single-ended output. A replica bias generator sets every current from one 50 uA reference and turns the driver off from a power-down pin, and a source-follower envelope detector reports the output level.
+cacao-drive is a 2.44 GHz differential PA driver for a low-power radio transmitter, designed on SKY130 (sky130A). A common-gate/common-source active balun with tuned loads splits the 50 ohm single-ended input into a differential drive and confines the gain to the band. A differential cascode pair amplifies it, with cross-coupled MIM capacitors cancelling the gate-drain (Miller) capacitance of its common-source devices. A centre-tapped transformer balun returns the signal to a 50 ohm single-ended output. A replica bias generator sets every current from one 50 uA reference and turns the driver off from a power-down pin, and a source-follower envelope detector reports the output level.
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The neutralized core (driver_core) is drawn as a common-centroid layout by a klayout.db script. The output transformer and the input coil are lumped models with a Q of 10, outside the IP.
+The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The neutralized core (driver_core) is drawn as a common-centroid layout by a klayout.db script. The output transformer, the input coil and the balun's two tank coils are lumped models with a Q of 10, outside the IP. A Python complex-envelope model, built at each corner from block benches and joined with the package, gives the full compression curve and the spectral regrowth of 16QAM.
 
 ```
 rf_in ─┤├─┬── balun ═══ gate_p/gate_n ═══ driver_core ═══ drain_p/drain_n ═══ transformer ──┬── rf_out
@@ -16,27 +16,27 @@ rf_in ─┤├─┬── balun ═══ gate_p/gate_n ═══ driver_core 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/cacao_drive.toml` of this revision (SIGNOFF OPEN), with driver_core simulated from its extracted layout (capacitance only) and the other blocks from the schematic. The IP sits on the package model below in every run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
+Every figure below comes from `signoff run signoff/cacao_drive.toml` of this revision (SIGNOFF PASS), run by `.ci/run` on a clean clone, with driver_core simulated from its extracted layout (capacitance only) and the other blocks from the schematic. The IP sits on the package model below in every run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Power gain at 2.44 GHz (dB) | at least 10 | 18.9 | 20.0 | 17.7 | 21.5 |
-| S12 at 2.44 GHz (dB) | at most -30 | -57.7 | -56.2 | -56.9 | -59.0 |
-| Output P1dB (dBm) | at least 3, ss | | 6.2 | 6.0 | |
-| mu, least from 0.1 to 10 GHz | at least 1 | 1.029 | 1.023 | 1.025 | 1.032 |
-| mu with k = 0.5 between the ground wires | at least 1 | 1.039 | 1.033 | 1.035 | 1.040 |
+| Power gain at 2.44 GHz (dB) | at least 10 | 15.2 | 16.0 | 13.7 | 16.8 |
+| S12 at 2.44 GHz (dB) | at most -30 | -57.0 | -55.4 | -56.0 | -57.3 |
+| Output P1dB (dBm) | at least 3, ss | | 4.9 | 4.5 | |
+| mu, least from 0.1 to 10 GHz | at least 1 | 1.068 | 1.056 | 1.060 | 1.068 |
+| mu with k = 0.5 between the ground wires | at least 1 | 1.068 | 1.068 | 1.068 | 1.068 |
 | Mismatch samples stable with 9 dB gain | at least 98 of 100, ss_cold | | 100 of 100 | | |
-| Supply power up to 3 dBm output (mW) | at most 45, tt | 28.8 | | | |
-| Tone gain in transient at -20 dBm (dB) | at least 10 | 18.7 | 19.8 | 17.6 | 21.3 |
-| Cn_eff/Cgd_eff, extracted core | 0.5 to 1.0 | 0.752 | 0.919 | 0.911 | 0.616 |
+| Supply power up to 3 dBm output (mW) | at most 45, tt | 23.6 | | | |
+| Tone gain in transient at -20 dBm (dB) | at least 10 | 15.1 | 16.0 | 13.7 | 16.8 |
+| Cn_eff/Cgd_eff, extracted core | 0.5 to 1.0 | 0.752 | 0.920 | 0.911 | 0.616 |
 | Output with no drive after power-up (dBm) | at most -60 | below -230 | below -230 | below -230 | below -230 |
-| Drain common mode with no drive (dBV) | at most -60 | below -243 | below -243 | -216 | below -243 |
-| Power-up time after pd falls (ns) | at most 1000 | 148 | 173 | 169 | 126 |
-| Model gain against transistors (dB) | at most 1 | not built | not built | not built | not built |
-| S11 over 2.40 to 2.48 GHz (dB), stretch | at most -10 | -25.1 | -27.2 | -19.3 | -18.1 |
-| PAE at 3 dBm output (%), stretch | at least 8, tt | 6.9 | 8.2 | 7.8 | 6.0 |
+| Drain common mode with no drive (dBV) | at most -60 | below -243 | below -243 | -227 | below -243 |
+| Power-up time after pd falls (ns) | at most 1000 | 144 | 169 | 164 | 121 |
+| Model gain against transistors (dB) | at most 1 | 0.03 | 0.17 | 0.14 | 0.07 |
+| S11 over 2.40 to 2.48 GHz (dB), stretch | at most -10 | -27.7 | -31.0 | -19.4 | -19.4 |
+| PAE at 3 dBm output (%), stretch | at least 8, tt | 8.2 | 9.8 | 9.2 | 7.2 |
 
-The project adds rows of its own at every corner. The supply current with pd high is at most 2.4 nA against a limit of 10 uA, and the detector reading at 3 dBm output is 114 to 141 mV against at least 50 mV, rising with every drive level. The row with k = 0.5 is the package crossing that sets the loop gain through the grounds. The drawn core passes `signoff run signoff/driver_core.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match, and the neutralization row on the extracted core at every corner. The datasheet in doc/datasheet.rst gives the operating points, the crossings, the stability margins, the worth of the neutralizing capacitors and the device stress.
+The project adds rows of its own at every corner. The supply current with pd high is at most 2.4 nA against a limit of 10 uA, and the detector reading at 3 dBm output is 114 to 140 mV against at least 50 mV, rising with every drive level. The row with k = 0.5 is the package crossing that sets the loop gain through the grounds. The drawn core passes `signoff run signoff/driver_core.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match, and the neutralization row on the extracted core at every corner. The datasheet in doc/datasheet.rst gives the operating points, the crossings, the stability margins, the worth of the neutralizing capacitors and the device stress.
 
 "Below -230 dBm" means that the record after power-up holds no resolved signal at all. The measurement reports its floor of 1 pV then, which lies far under ngspice's voltage tolerance.
 
@@ -69,7 +69,7 @@ You need the machine's own tools on the PATH: ngspice 45, Magic, netgen and `sig
 | `make overdrive` | supply current, cascode stress and recovery under +10 dBm of drive |
 | `make plots` | draws the datasheet's pictures (S-parameters, compression, 16QAM spectrum, detector reading, layout) and writes its tables, doc/results.rst, from the last `signoff run` |
 
-CI runs `.ci/run`, which calls `make test` and prints signoff/pending. On 8 cores the whole `signoff run signoff/cacao_drive.toml` takes about 9 minutes of wall time (43 CPU minutes), most of it the p1db bench, and `signoff run signoff/driver_core.toml` takes about 17 seconds. The characterisation targets are kept out of CI, and their results are recorded in the datasheet.
+CI runs `.ci/run`, which calls `make test` and prints signoff/pending. On 8 cores `.ci/run` took 17 minutes of wall time (76 CPU minutes) on a clean clone: the whole `signoff run signoff/cacao_drive.toml` spends 13 minutes on its rows, most of them in the p1db and model benches, and 4 minutes on its planted faults, and `signoff run signoff/driver_core.toml` takes under a minute. The characterisation targets are kept out of CI, and their results are recorded in the datasheet.
 
 ## Ports
 
@@ -88,7 +88,7 @@ CI runs `.ci/run`, which calls `make test` and prints signoff/pending. On 8 core
 
 ## Open items
 
-signoff/pending lists what is not built or not met yet, and CI prints it. In short: the complex-envelope model with its row and its planted fault, the PAE stretch goal at tt, three budgets of the plan that the design misses (the window for the internal node x at ss_hot and ff_cold, the drawn wiring on the internal nodes, and the gain outside the band), and the package with both of its crossings at once, where mu falls to 0.936 at ff_cold.
+signoff/pending lists what is not met yet, and CI prints it. Every row of the specification is met, the two stretch rows included, and both configurations end with SIGNOFF PASS. Two budgets of the plan stay open after three recorded attempts each (see Design failures): the window of 0.35 to 0.40 V for the internal node x, which holds at tt and ss_cold only (0.47 V at ss_hot and 0.32 V at ff_cold), and the 20 fF of drawn wiring on each internal node, where the drawn core carries about 74 fF.
 
 ## Layout
 
