@@ -139,8 +139,9 @@ and the package (see the model below). Each balun output is a tank: its 130 ohm 
 with a 2.3 pF MIM and a 2 nH lumped coil behind a 10 pF DC block, tuned near 2.44 GHz with a loaded
 Q near 4. The tanks return to vss_in, the balun's own ground. With the transformer they hold the
 gain above 0 dB only from 1.59 to 1.70 GHz up to 3.68 to 5.74 GHz over the corners, so the gain is
-below 0 dB under 1 GHz and above 6 GHz. The tanks detune with the MIM corner, and the gain at
-2.44 GHz is then up to about 1 dB below the tank's peak at the ss and ff corners.
+below 0 dB under 1 GHz and above 6 GHz. The tanks detune with the MIM corner, so the gain peaks
+at 2.34 GHz at the ss corners and at 2.62 GHz at ff_cold, which costs 0.6 to 1.0 dB at 2.44 GHz
+(sp bench).
 
 Neutralization
 --------------
@@ -180,10 +181,10 @@ Input G per gate, package (mS)                0.018 / 0.089    0.002 / 0.112    
 On the ideal ground Cn improves S12 by 8 to 23 dB, which is the core's own reverse path. On the
 package the grounds set S12 near -60 dB, and Cn changes it by at most 1 dB, slightly for the
 worse, because the ground path dominates and adds with another phase. Cn moves the gain by under
-0.1 dB and cuts the input conductance of each gate by a factor of 3 to 40 on the ideal ground.
+0.1 dB and cuts the input conductance of each gate by a factor of 3 to 37 on the ideal ground.
 The S12 row would be met without Cn too. On the package at ff_cold each gate shows a small negative
 conductance with or without Cn (about -140 kohm), which the balun's low drive resistance swamps.
-The balun drives each gate from about 60 ohm, so even a Cn ten times too large leaves the loop
+The balun drives each gate from a low impedance, so even a Cn ten times too large leaves the loop
 through both capacitors far below unity in this topology.
 
 Stability
@@ -198,7 +199,7 @@ so the sp post also gives K and mu over the frequencies where the gain is above 
    :end-before: .. end stability
 
 In band, mu is least near 3.3 to 3.5 GHz at tt and the ss corners and at the low band edge at
-ff_cold, where abs(S22) is about -2.4 dB (sp bench of the signoff run). The
+ff_cold, where abs(S22) is -2.3 to -2.8 dB (sp bench of the signoff run). The
 stability_mc row runs 100 fixed-seed mismatch samples at ss_cold, and the mu_coupled row runs the
 sp bench with k = 0.5 between vss and each RF ground wire, the package crossing that sets the
 loop gain through the grounds.
@@ -292,8 +293,8 @@ The model is a linear network at every frequency from 0.1 to 10 GHz, with two me
 compressions applied at the carrier. Its linear part is composed with scikit-rf from three
 networks:
 
-* the input block (balun, input coil and bias generator), with ports at rf_in, gate_p, gate_n,
-  vcas, vdd, vss and vss_in;
+* the input block (balun with its input and tank coils, and the bias generator), with ports at
+  rf_in, gate_p, gate_n, vcas, vdd, vss and vss_in;
 * the output block (driver_core, transformer and detector), with ports at gate_p, gate_n, vcas,
   vdd, vss, vss_out and rf_out;
 * the package of the bench fixture, with ports at vdd, vss, vss_in and vss_out.

@@ -74,7 +74,7 @@ The model bench is a command, `python3 -m cacao.model_bench`, that signoff runs 
 | --- | --- |
 | `bias.sp` | the bias generator alone, whose vb_drv, vcas, vb_det and vb_sink levels hold the ports of the other decks |
 | `package.sp` | the package of benches/fixture.spice seen from the pads vdd, vss, vss_in and vss_out |
-| `input_ports.sp` | the input block (balun, input coil and bias) with ports rf_in, gate_p, gate_n, vcas, vdd, vss and vss_in |
+| `input_ports.sp` | the input block (balun with its input and tank coils, and bias) with ports rf_in, gate_p, gate_n, vcas, vdd, vss and vss_in |
 | `output_ports.sp` | the output block (driver_core, transformer and detector) with ports gate_p, gate_n, vcas, vdd, vss, vss_out and rf_out |
 | `input_sweep.sp` | the input block driven from 50 ohm at the levels of its `foreach level` line (available dBm), with a driver_core as the gate load |
 | `output_sweep.sp` | the output block driven differentially through 100 ohm a side at the levels of its `foreach level` line (dB re 1 V), into 50 ohm |
@@ -94,7 +94,7 @@ The figures, all from the model unless named otherwise:
 | `package_loop_db` | small-signal gain on the package less that with every pad on the bench ground |
 | `balun_fit_rms_db`, `core_fit_rms_db`, `core_fit_rms_deg` | RMS error of the compression fits over every level of each sweep, the tail beyond the fitted levels included |
 | `model_phase_3dbm_deg` | AM-PM at the 3 dBm drive |
-| `model_ip1db_dbm`, `model_op1db_dbm` | 1 dB point of the model curve, on a 0.1 dB grid from -40 dBm |
+| `model_ip1db_dbm`, `model_op1db_dbm` | 1 dB point of the model curve, on a 0.1 dB grid from -40 dBm, left out with a note on stderr when the curve does not compress by 1 dB within the sweeps (these two gate nothing) |
 | `model_acpr_dbc`, `model_acpr_input_dbc`, `model_evm_pct`, `model_papr_db` | 16QAM at 2 MBaud through a raised-cosine filter (roll-off 0.35, seed 2440) at 3 dBm average output: the worse adjacent channel (3 MHz offset, 2.7 MHz wide), the same of the drive, the EVM at the symbol centres and the drive's peak-to-average ratio |
 
 The run folder also keeps model_curve.csv, qam_spectrum.csv and model.s2p for the datasheet plots.
