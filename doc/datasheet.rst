@@ -5,7 +5,8 @@ cacao-drive is a 2.44 GHz differential PA driver for a low-power radio transmitt
 takes a tone or a modulated carrier from a 50 ohm single-ended source and delivers it to a 50 ohm
 single-ended load with 13.7 to 16.8 dB of power gain over the corners, and its output 1 dB
 compression point lies at 4.5 dBm or more at every corner. It draws 12.2 mA at 1.8 V and 27 C with
-a small input, and reaches 3 dBm of output with 8.2 % power-added efficiency.
+a small input, and reaches 3 dBm of output with 8.2 % power-added efficiency. These figures come
+from the sp, p1db and tran benches of the signoff run, with driver_core extracted.
 
 A common-gate/common-source active balun turns the single-ended input into a differential drive,
 and its tuned loads confine the gain to the band.

@@ -211,6 +211,11 @@ of the top level, moved the transistor gain by only 1.2 dB at tt, which would no
 reliably against the 1 dB limit. Returning the driver core to vss_in moved it by 0.5 dB. The
 fault kept, vb_drv and vcas swapped, moves it by 24 dB.
 
+The output sweep's second level sat at -24 dB re 1 V, where the first PAE attempt's core was
+already 0.055 dB compressed, and the bench refused its fit against the 0.05 dB small-signal rule,
+which voided the row at ss_cold. A level at -34 dB now follows the -46 dB reference, so a core
+that is linear at small drive cannot fail the rule.
+
 Third wiring attempt
 --------------------
 
@@ -386,11 +391,11 @@ With resistive balun loads only the transformer limited the band, and the gain s
 from 0.36 to 0.43 GHz up to 6.1 to 7.9 GHz over the corners. The same wide band let the package
 loop through the grounds reach mu 0.936 at ff_cold near 3.1 GHz when k = 0.5 and 1 nH RF ground
 wires came together, where S12 rose to -35 dB and S22 was -1.5 dB. Each balun output is now a
-tank: the 130 ohm load in parallel with a MIM and a lumped coil (Q = 10) to vdd, loaded Q near 3
-to 4. The gain falls below 0 dB under 1 GHz and above 6 GHz at every corner, and the combined
-package case is stable. The sp bench (``signoff sim signoff/cacao_drive.toml sp --samples 0``,
-extracted core) gave these figures while the tank was tuned, with the driver pair still at its
-first 5.5 mA:
+tank: the 130 ohm load in parallel with a MIM and a lumped coil (Q = 10), loaded Q near 3 to 4.
+The gain falls below 0 dB under 1 GHz and above 6 GHz at every corner, and the combined package
+case is stable. The sp bench (``signoff sim signoff/cacao_drive.toml sp --samples 0``, extracted
+core) gave these figures while the tank was tuned, with its MIM and coil on vdd and the driver pair
+at the 4.0 mA and 28 nH primary of the first PAE attempt:
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +419,11 @@ by the 0.26 V of the resistor drop. The supply power at tt rose by 0.67 mW and P
 from 8.12 to 7.85 % (p1db bench, tt). A 10 pF MIM now blocks the coil's DC, and the coil grew to
 2 nH to keep the tank tuned, so the balun keeps the operating point that its replicas were set
 for.
+
+The first tanks were written inside the balun subcircuit with the coil model of the lumped
+passives, and the sign-off tool refused the balun, because a cell's schematic must hold every
+subcircuit it uses. The tank coils now sit in the top level beside the input coil, on two new
+balun pins, tank_p and tank_n.
 
 Common-mode loop through the supply bond
 ----------------------------------------
