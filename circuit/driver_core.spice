@@ -3,12 +3,21 @@
 .subckt driver_core gate_p gate_n drain_p drain_n vcas vss
 
 * common-source pair
-xm1 x_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ 24 fingers of 10 um at 3.8 mA, a finger copied from the bias replica
-xm2 x_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ matches M1
+xm1 x_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=192 pd=19.2 ps=278.4 $ 24 fingers of 10 um at 3.8 mA, a finger copied from the bias replica. Junctions as drawn, 12 islands of two fingers
+xm2 x_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=192 pd=19.2 ps=278.4 $ matches M1
 
 * cascodes
-xm3 drain_p vcas x_p vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ fingers of M1, so one replica finger of each sets x
-xm4 drain_n vcas x_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ matches M3
+xm3 drain_p cas_p x_p vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=144 pd=19.2 ps=148.8 $ fingers of M1, so one replica finger of each sets x. Junctions as drawn, 6 islands of four fingers
+xm4 drain_n cas_n x_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=144 pd=19.2 ps=148.8 $ matches M3
+
+* self-biased cascode gates
+* Each gate is fed from vcas through a large resistor and held by a MIM, so it
+* follows a fraction of its own drain's swing through Cgd of the cascode. That
+* keeps Vds of M3 and M4 within the rated range at the rated output.
+xrcasp vcas cas_p vss sky130_fd_pr__res_high_po w=0.5 l=5.6 $ trial 5.5 kohm feed
+xrcasn vcas cas_n vss sky130_fd_pr__res_high_po w=0.5 l=5.6 $ matches xrcasp
+xccasp cas_p vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ trial 0.35 pF hold
+xccasn cas_n vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ matches xccasp
 
 * cross-coupled neutralization, two units each on the diagonals of a quad
 xcn1a gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22.6 fF unit, two give Cn1 at 0.75 of Cgd_eff at tt with the drawn wiring
