@@ -3,7 +3,7 @@
 .subckt cacao_drive_opened rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref gate_p gate_n core_gate_p core_gate_n
 
 * input stage, its shunt coil and its tank coils
-xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
+xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv pd vdd vss_in balun
 xcoil src vss_in coil l=16n
 xtank_p vss_in tank_p coil l=2.0n
 xtank_n vss_in tank_n coil l=2.0n

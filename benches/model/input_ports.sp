@@ -14,7 +14,7 @@ rpd pd_drive pd 1k
 * The bias generator belongs to this block because its decoupling and the
 * supply capacitor return to vss and vss_in, which the model joins to the
 * package.
-xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd vss_in balun
+xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv pd vdd vss_in balun
 xcoil src vss_in coil l=16n
 xtank_p vss_in tank_p coil l=2.0n
 xtank_n vss_in tank_n coil l=2.0n

@@ -15,7 +15,7 @@ vsig sig 0 dc 0 sin(0 0.01 2.44g)
 rsig sig rf_in 50
 
 * balun, its coils and bias
-xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv vdd 0 balun
+xbalun rf_in src tank_p tank_n gate_p gate_n vb_cg vb_cs vb_drv pd vdd 0 balun
 xcoil src 0 coil l=16n
 xtank_p 0 tank_p coil l=2.0n
 xtank_n 0 tank_n coil l=2.0n
