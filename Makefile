@@ -3,11 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp core tran startup p1db model
+BENCHES := sp core tran startup pddrive p1db model
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest layout signoff worth overdrive crossings cmloop offset plots lock clean
+.PHONY: setup tools typical test pytest layout signoff worth overdrive crossings cmloop offset noise plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -19,15 +19,10 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
-# Typical-corner characterisation of the schematic
+# Typical-corner characterisation, every bench in one call so they share the cores
 typical: setup layout
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/cacao_drive.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(BENCHES); do \
-	  echo; echo "== $$bench"; cat build/signoff/cacao_drive.sim.$$bench/spec/table.md; \
-	done
+	signoff sim signoff/cacao_drive.toml $(BENCHES) --corner tt --samples 0 --out build/typical
+	@echo; cat build/typical/spec/table.md
 
 # Unit tests, then every sign-off configuration
 test: setup pytest signoff
@@ -96,6 +91,14 @@ overdrive: setup layout
 	  echo "== overdrive at $$corner"; \
 	  signoff sim signoff/cacao_drive.toml overdrive --corner $$corner --samples 0 \
 	    --out build/overdrive/$$corner | tee -a build/overdrive/figures.txt || exit 1; \
+	done
+
+# Noise figure and output noise, small signal, every corner
+noise: setup layout
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  command="signoff sim signoff/cacao_drive.toml noise --corner $$corner --samples 0"; \
+	  echo "== $$command"; \
+	  $$command --out build/charac/noise/$$corner || exit 1; \
 	done
 
 # Datasheet plots and tables from the last whole signoff run

@@ -452,3 +452,14 @@ and the 1 dB points moved to within 0.2 to 0.7 dB, all above the transistors'. T
 the levels within 3 dB of compression, and the signoff run then read gain_error_db as 0.03, 0.17,
 0.14 and 0.07 dB. The model still answers over the whole sweep, and the RMS fit errors that the
 bench prints cover every level, so they show the misfit of the tail.
+
+Supply current in power-down under drive
+----------------------------------------
+
+The bias pulls every gate line to vss in power-down, but a driven input still turned the balun on.
+With pd high and +5 dBm available at rf_in, the input pulled the common-gate source below vss_in
+and lifted the common-source gate through its coupling MIM, so current flowed from vdd through the
+balun's loads. The pddrive bench at tt (schematic, on the package) read 2008 uA with the loads tied
+to vdd. A pfet header (300 um, gate on pd) now opens the loads' path to vdd in power-down, and the
+same bench reads 0.008 to 0.75 uA over the four corners. With pd low the header costs 0.06 dB of
+gain and 0.06 mA of supply current (sp bench, tt, ff_cold and ss_hot, schematic).

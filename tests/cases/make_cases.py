@@ -256,6 +256,56 @@ def make_startup(folder, rng):
                  {"time": time, "v(rf_out)": output, "vcm": common, "isupply": current})
 
 
+def raw_text(vectors):
+    """Vectors in the layout of an ngspice ASCII raw file of a noise analysis."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: synthetic noise record\n", "Date: none\n", "Plotname: Noise Spectral Density Curves\n",
+             "Flags: real\n", f"No. Variables: {len(names)}\n", f"No. Points: {points}\n", "Variables:\n"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}\n"
+              for index, name in enumerate(names)]
+    lines.append("Values:\n")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}\n")
+        lines += [f"\t{vectors[name][point]:.15e}\n" for name in names[1:]]
+    return "".join(lines)
+
+
+def make_noise(folder):
+    # 3 dB noise figure at the carrier, output from -156 to -149 dBm/Hz
+    target = folder / "noise"
+    target.mkdir(exist_ok=True)
+    frequency = np.array([2.0e9, 2.44e9, 2.5e9, 3.0e9])
+    source = np.sqrt(4 * 1.380649e-23 * 290 * 50)
+    output = np.sqrt(50 * 1e-3 * 10 ** (np.array([-150.0, -152.0, -149.0, -156.0]) / 10))
+    inputs = np.array([2.0, 1.0, 3.0, 4.0]) * source
+    (target / "band.raw").write_text(raw_text(
+        {"frequency": frequency, "onoise_spectrum": output, "inoise_spectrum": inputs}))
+    (target / "band_reversed.raw").write_text(raw_text(
+        {"frequency": frequency, "onoise_spectrum": output[::-1], "inoise_spectrum": inputs}))
+    (target / "band_short.raw").write_text(raw_text(
+        {"frequency": frequency[:3], "onoise_spectrum": output[:3], "inoise_spectrum": inputs[:3]}))
+
+    # three poly resistors, two of them carrying a quarter of the output noise power
+    parts = {"frequency": [2.44e9], "inoise_spectrum": [1e-10], "onoise_spectrum": [2e-9],
+             "onoise_r.xdut.xbalun.xrlp.rbody": [np.sqrt(0.15) * 1e-9],
+             "onoise_r.xdut.xbalun.xrlp.rhead": [np.sqrt(0.05) * 1e-9],
+             "onoise_r.xdut.xbalun.xrlp.rbody_thermal": [np.sqrt(0.15) * 1e-9],
+             "onoise_r.xdut.xbias.xrrcg.rbody": [np.sqrt(0.8) * 1e-9],
+             "onoise_r.xdut.xbias.xrrcg.rhead": [0.0],
+             "onoise_r.xdut.xdetector.xrf.rbody": [0.0],
+             "onoise_r.xdut.xdetector.xrf.rhead": [0.0],
+             "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": [1.5e-9]}
+    (target / "parts.raw").write_text(raw_text(parts))
+    no_poly = {name: values for name, values in parts.items() if ".xr" not in name}
+    (target / "no_poly.raw").write_text(raw_text(no_poly))
+
+    # a value that is not a number, and a record cut short
+    text = raw_text(parts)
+    (target / "garbled.raw").write_text(text.replace("2.000000000000000e-09", "2.0000e-0x", 1))
+    (target / "cut.raw").write_text(text[: text.rindex("\t")])
+
+
 def main(arguments):
     folder = Path(arguments[0]) if arguments else Path(__file__).resolve().parent
     folder.mkdir(parents=True, exist_ok=True)
@@ -269,6 +319,7 @@ def main(arguments):
     make_p1db(folder, np.random.default_rng(2441))
     make_startup(folder, np.random.default_rng(2442))
     make_overdrive(folder, np.random.default_rng(2443))
+    make_noise(folder)
     print("done")
 
 
