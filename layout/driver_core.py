@@ -8,12 +8,18 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# cascode gate feed and hold, the sizes of xrcasp, xrcasn, xccasp and xccasn in the schematic
+FEED_W = 0.5
+FEED_L = 5.6
+HOLD_W = 13.0
+HOLD_L = 13.0
+
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44),
+    "met5": (72, 20), "capm": (89, 44), "polyres": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 PINS = {"met1": (68, 16), "met2": (69, 16)}
@@ -32,14 +38,15 @@ PITCH = COLUMN + GATE_L
 COLUMN_LI = 0.17
 COLUMN_M1 = 0.4
 ISLAND_GAP = 2 * PITCH - COLUMN   # keeps every column on one grid across a break
+CENTRE_GAP = ISLAND_GAP + 2 * PITCH   # room for the track swaps between the middle units
 BAR_GAP = 0.2            # diffusion edge to the poly bar of a unit
 BAR = 0.35
 PAD = 0.33               # poly and li around a gate licon
 STUB = 0.32
 
-# unit order, A on the p side and B on the n side
-PAIR_ORDER = "ABBA" * 6      # M1 and M2, two fingers a unit
-CASCODE_ORDER = "ABBA" * 3   # M3 and M4, four fingers a unit
+# unit order, A on the p side and B on the n side, four fingers a unit in both rows
+UNIT_ORDER = "ABBA" * 3
+UNIT_FINGERS = 4
 
 # neutralization capacitors, capm side of each unit (w = l)
 CN1_SIDE = 3.2
@@ -51,13 +58,22 @@ CN_INNER = 0.9           # crossing wires, measured from the inner capm edges
 CN_OUTER = 2.2
 CN_WIRE = 0.4
 
+# feed resistors
+# The heads reach 2.08 um past the poly resistor marker, so the contact region Magic
+# reads (0.08 um inside the marker) is the 2.16 um the kit asks for.
+HEAD = 2.08
+FEED_SPACE = 1.5         # poly to poly of the two resistors
+CAPM_CLEAR = 1.34        # Magic's space from a capm to met3 of another net
+HOLD_SPACE = 1.2         # capm to capm on the shared bottom plate
+
 # tracks
 TRACK = 0.5
 TRACK_SPACE = 1.0
-VCAS = 0.4
 DRAIN = 2.0              # 3.8 mA DC plus the swing, doubled on met3
 RING = 0.6
 STRAP = 1.5              # bottom side of the ring, where the sources return
+SWAP_STEP = 0.6          # half the distance between the two jogs of a track swap
+SWAP_LEAD = 1.0          # jumper via back from the jog
 
 
 def snap(value):
@@ -123,8 +139,9 @@ class Row:
         self.gates = []      # (x, net)
         self.bars = []       # (left gate x, right gate x, contact xs, net)
         self.dummies = []    # gate x of each dummy finger
+        self.units = []      # (device, column nets) of each unit island
 
-    def island(self, nets, gates, bars=(), dummies=()):
+    def island(self, nets, gates, bars=(), dummies=(), device=None):
         """Column nets from left to right, the gate net between each two, and the poly bars as
         (first gate, last gate, columns under a contact)."""
         first = len(self.gates)
@@ -138,9 +155,14 @@ class Row:
         for left, right, contacts in bars:
             self.bars.append((self.gates[first + left][0], self.gates[first + right][0],
                               [origin + c * PITCH for c in contacts], gates[left]))
+        if device:
+            self.units.append((device, list(nets)))
         right = origin - COLUMN / 2 + len(nets) * COLUMN + len(gates) * GATE_L
         self.drawing.box("diff", self.x, self.y0, right, self.y1)
         self.x = right + ISLAND_GAP
+
+    def skip(self, distance):
+        self.x += distance
 
     @property
     def end(self):
@@ -198,6 +220,14 @@ class Row:
         low, high = sorted((y_from, y_to))
         self.drawing.box("met1", x - COLUMN_M1 / 2, min(low, self.y0), x + COLUMN_M1 / 2, max(high, self.y1))
 
+    def junctions(self, device, net):
+        """Area and perimeter of the diffusion of one net in the units of one device.
+
+        The perimeter counts the gate edges too, as Magic's extraction does, so that the
+        schematic and the extracted core carry the same junctions."""
+        columns = sum(nets.count(net) for name, nets in self.units if name == device)
+        return columns * COLUMN * FINGER, columns * (2 * COLUMN + 2 * FINGER)
+
 
 def contact_span(y0, y1):
     """Extent of the licon column that cuts() places between y0 + 0.06 and y1 - 0.06."""
@@ -207,118 +237,184 @@ def contact_span(y0, y1):
     return middle - length / 2, middle + length / 2
 
 
-def groups(order):
-    """Runs of one letter: 'ABBA' gives [('A', 1), ('B', 2), ('A', 1)]."""
-    runs = []
-    for letter in order:
-        if runs and runs[-1][0] == letter:
-            runs[-1][1] += 1
-        else:
-            runs.append([letter, 1])
-    return [tuple(run) for run in runs]
-
-
 def side(letter, p_name, n_name):
     return p_name if letter == "A" else n_name
+
+
+class TrackPair:
+    """Two met2 tracks that swap heights once, at x = swap. The first net jogs on met2 and the
+    second crosses it on a short met3 jumper, so each net spends half its length on each height."""
+
+    def __init__(self, nets, heights, swap):
+        self.nets, self.swap = nets, swap
+        self.left = dict(zip(nets, heights))
+        self.right = dict(zip(nets, reversed(heights)))
+
+    def y(self, net, x):
+        return self.left[net] if x < self.swap else self.right[net]
+
+    def draw(self, d, ends, width=TRACK):
+        """ends maps each net to the x of its left and right ends."""
+        first, second = self.nets
+        w = width / 2
+        jog = self.swap - SWAP_STEP
+        lead = jog - SWAP_LEAD
+        landing = self.swap + SWAP_STEP
+        pieces = {}
+
+        # jog the first net on met2
+        (x0, x1), y_a, y_b = ends[first], self.left[first], self.right[first]
+        pieces[first] = d.box("met2", x0, y_a - w, jog + w, y_a + w)
+        d.box("met2", jog - w, min(y_a, y_b) - w, jog + w, max(y_a, y_b) + w)
+        d.box("met2", jog - w, y_b - w, x1, y_b + w)
+
+        # carry the second net over it on met3
+        (x0, x1), y_a, y_b = ends[second], self.left[second], self.right[second]
+        pieces[second] = d.box("met2", x0, y_a - w, lead + w, y_a + w)
+        d.via("met2", "met3", lead - w, y_a - w, lead + w, y_a + w)
+        d.box("met3", lead - w, y_a - w, landing + w, y_a + w)
+        d.box("met3", landing - w, min(y_a, y_b) - w, landing + w, max(y_a, y_b) + w)
+        d.via("met2", "met3", landing - w, y_b - w, landing + w, y_b + w)
+        d.box("met2", landing - w, y_b - w, x1, y_b + w)
+        return pieces
+
+
+def feed_resistor(d, x, top, width, length):
+    """A vertical res_high_po whose upper head ends at top. Returns the met1 of the upper and
+    lower heads."""
+    bottom = top - 2 * HEAD - length
+    w = width / 2
+    d.box("poly", x - w, bottom, x + w, top)
+    d.box("polyres", x - w, bottom + HEAD, x + w, top - HEAD)
+    d.box("psdm", x - w - 0.11, bottom - 0.11, x + w + 0.11, top + 0.11)
+    d.box("npc", x - w - 0.095, bottom - 0.095, x + w + 0.095, top + 0.095)
+    heads = []
+    for y0, y1 in ((top - HEAD, top), (bottom, bottom + HEAD)):
+        inner = y0 if y1 == top else y1
+        outer = y1 if y1 == top else y0
+        step = 1 if outer > inner else -1
+        d.box("licon", x - 0.095, inner, x + 0.095, outer - step * 0.08)
+        d.box("li", x - 0.175, y0, x + 0.175, y1)
+        d.cuts("mcon", x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1)
+        heads.append(d.box("met1", x - 0.175, y0, x + 0.175, y1))
+    return heads
+
+
+def mim(d, x0, y0, width, length):
+    """One cap_mim_m3_1: capm with its met3 bottom plate and met4 top plate."""
+    x1, y1 = x0 + width, y0 + length
+    d.box("capm", x0, y0, x1, y1)
+    d.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    d.cuts("via3", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
+    d.box("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    return x0, y0, x1, y1
 
 
 def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     d = Drawing("driver_core")
 
     # set the heights of the rows and tracks
-    y_gate = {"gate_p": -1.3, "gate_n": -1.3 - TRACK - TRACK_SPACE}
-    strap_top = y_gate["gate_n"] - TRACK / 2 - 0.4
-    y_x = {"x_p": FINGER + 1.0}
-    y_x["x_n"] = y_x["x_p"] + TRACK + TRACK_SPACE
-    cascode_y = y_x["x_n"] + TRACK / 2 + 1.05
-    y_vcas = cascode_y + FINGER + BAR_GAP + BAR + 0.7
-    y_drain = {"drain_p": y_vcas + VCAS / 2 + 0.5 + DRAIN / 2}
+    gate_heights = (-1.3, -1.3 - TRACK - TRACK_SPACE)
+    strap_top = gate_heights[1] - TRACK / 2 - 0.4
+    x_heights = (FINGER + 1.0, FINGER + 1.0 + TRACK + TRACK_SPACE)
+    cascode_y = x_heights[1] + TRACK / 2 + 1.05
+    cas_low = cascode_y + FINGER + BAR_GAP + BAR + 0.75
+    cas_heights = (cas_low, cas_low + TRACK + TRACK_SPACE)
+    y_drain = {"drain_p": cas_heights[1] + TRACK / 2 + 0.5 + DRAIN / 2}
     y_drain["drain_n"] = y_drain["drain_p"] + DRAIN + 0.4
     ring_top = y_drain["drain_n"] + DRAIN / 2 + 0.8
 
-    # lay out the cascode row, a dummy island at each end and units of four fingers with the drains outside
+    # lay out both rows on one column grid, a dummy island at each end and a unit island each
+    # Each pair unit sits under the cascode unit of its own side, so their x columns line up.
+    pair = Row(d, 0.0, 0.0, below=True)
     cascode = Row(d, 0.0, cascode_y, below=False)
-    cascode.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
-    for letter, units in groups(CASCODE_ORDER):
-        fingers = 4 * units
-        drain, node = side(letter, "drain_p", "drain_n"), side(letter, "x_p", "x_n")
-        nets = [drain if i % 2 == 0 else node for i in range(fingers + 1)]
-        cascode.island(nets, ["vcas"] * fingers, bars=[(0, fingers - 1, list(range(1, fingers, 2)))])
-    cascode.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
-
-    # lay out the common-source row as one island, vss between the units and two dummies at each end
-    nets, gates, bars = ["vss"] * 3, ["vss"] * 2, []
-    for unit, letter in enumerate(PAIR_ORDER):
-        nets += [side(letter, "x_p", "x_n"), "vss"]
-        gates += [side(letter, "gate_p", "gate_n")] * 2
-        bars.append((2 + 2 * unit, 3 + 2 * unit, [3 + 2 * unit]))
-    nets += ["vss"] * 2
-    gates += ["vss"] * 2
-    width = len(nets) * COLUMN + len(gates) * GATE_L
-    offset = pair_offset(cascode, nets, width)
-    pair = Row(d, offset, 0.0, below=True)
-    pair.island(nets, gates, bars=bars, dummies=[0, 1, len(gates) - 2, len(gates) - 1])
+    for row in (pair, cascode):
+        row.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
+    bar = [(0, UNIT_FINGERS - 1, list(range(1, UNIT_FINGERS, 2)))]
+    for unit, letter in enumerate(UNIT_ORDER):
+        node, gate = side(letter, "x_p", "x_n"), side(letter, "gate_p", "gate_n")
+        drain, cas = side(letter, "drain_p", "drain_n"), side(letter, "cas_p", "cas_n")
+        for row, device, net, gate_net in ((pair, side(letter, "M1", "M2"), "vss", gate),
+                                           (cascode, side(letter, "M3", "M4"), drain, cas)):
+            nets = [net if i % 2 == 0 else node for i in range(UNIT_FINGERS + 1)]
+            row.island(nets, [gate_net] * UNIT_FINGERS, bars=bar, device=device)
+        if unit == len(UNIT_ORDER) // 2 - 1:
+            swap = pair.end + CENTRE_GAP / 2
+            for row in (pair, cascode):
+                row.skip(CENTRE_GAP - ISLAND_GAP)
+    for row in (pair, cascode):
+        row.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
+    assert [x for x, _ in pair.columns] == [x for x, _ in cascode.columns]
 
     pair_pads = pair.draw()
     cascode_pads = cascode.draw()
 
-    # run the common-source sources down to the strap and the drains up to their x track
+    # pair the tracks, each swapping heights at the row centre
+    gates = TrackPair(("gate_p", "gate_n"), gate_heights, swap)
+    nodes = TrackPair(("x_p", "x_n"), x_heights, swap)
+    cascodes = TrackPair(("cas_p", "cas_n"), cas_heights, swap)
+
+    # run the common-source sources down to the strap
     for x, net in pair.columns:
         if net == "vss":
             pair.column_metal(x, pair.y0, strap_top)
-        else:
-            pair.column_metal(x, pair.y1, y_x[net] + 0.16)
-            d.centred("via1", x, y_x[net], 0.15, 0.15)
 
-    # run the cascode sources down to their x track, the drains up to their drain track and the dummies to the ring
+    # join each x column of the pair to the one above it, with a via onto its own track
+    for x, net in pair.columns:
+        if net.startswith("x"):
+            d.box("met1", x - COLUMN_M1 / 2, pair.y0, x + COLUMN_M1 / 2, cascode.y1)
+            d.centred("via1", x, nodes.y(net, x), 0.15, 0.15)
+
+    # run the cascode drains up to their drain track and the dummies to the ring
     for x, net in cascode.columns:
         if net == "vss":
             cascode.column_metal(x, cascode.y1, ring_top)
-        elif net.startswith("x"):
-            cascode.column_metal(x, cascode.y0, y_x[net] - 0.16)
-            d.centred("via1", x, y_x[net], 0.15, 0.15)
-        else:
+        elif net.startswith("drain"):
             top = y_drain[net] + DRAIN / 2
             cascode.column_metal(x, cascode.y1, top)
             d.cuts("via1", x - 0.075, top - DRAIN + 0.1, x + 0.075, top - 0.1)
 
-    # drop the gate stubs to gate_p and gate_n
+    # drop the gate stubs to their tracks
     for x, net in pair_pads:
         if net == "vss":
             continue
-        d.box("met1", x - STUB / 2, pair.bar_y(), x + STUB / 2, y_gate[net] - 0.16)
-        d.centred("via1", x, y_gate[net], 0.15, 0.15)
+        y = gates.y(net, x)
+        d.box("met1", x - STUB / 2, pair.bar_y(), x + STUB / 2, y - 0.16)
+        d.centred("via1", x, y, 0.15, 0.15)
 
-    # raise the cascode gate stubs to vcas
+    # raise the cascode gate stubs to their tracks
     for x, net in cascode_pads:
         if net == "vss":
             continue
-        d.box("met1", x - STUB / 2, cascode.bar_y(), x + STUB / 2, y_vcas + 0.16)
-        d.centred("via1", x, y_vcas, 0.15, 0.15)
+        y = cascodes.y(net, x)
+        d.box("met1", x - STUB / 2, cascode.bar_y(), x + STUB / 2, y + 0.16)
+        d.centred("via1", x, y, 0.15, 0.15)
 
     # place the neutralization quad right of the rows
-    quad = Quad(d, max(pair.end, cascode.end) + 2.5, y_x, cn1_side, cn2_side)
+    quad = Quad(d, max(pair.end, cascode.end) + 2.5, nodes.right, cn1_side, cn2_side)
     quad.draw()
 
-    # draw the tracks and label the ports
-    left = min(pair.start, cascode.start)
-    first = {net: min(x for x, n in pair.columns + cascode.columns if n == net) for net in ("x_p", "x_n")}
+    # draw the x tracks into the quad
     handover = quad.left - 1.0
-    for net, y in y_x.items():
-        area = d.box("met2", first[net] - 0.3, y - TRACK / 2, handover + 0.3, y + TRACK / 2)
-        d.label("met2", net, area)
+    ends = {net: (min(x for x, n in pair.columns if n == net) - 0.3, handover + 0.3) for net in nodes.nets}
+    pieces = nodes.draw(d, ends)
+    for net in nodes.nets:
+        d.label("met2", net, pieces[net])
+        y = nodes.right[net]
         d.box("met1", handover - 0.3, y - TRACK / 2, max(handover, quad.tab_end.get(net, handover)) + 0.3, y + TRACK / 2)
         d.cuts("via1", handover - 0.3 + 0.085, y - TRACK / 2 + 0.085, handover + 0.3 - 0.085, y + TRACK / 2 - 0.085)
-    for net, y in y_gate.items():
-        start = min(x for x, n in pair_pads if n == net) - 0.3
+
+    # draw the gate tracks to the quad risers
+    ends = {net: (min(x for x, n in pair_pads if n == net) - 0.3, quad.riser[net][0] + 0.3) for net in gates.nets}
+    pieces = gates.draw(d, ends)
+    for net in gates.nets:
+        d.label("met2", net, pieces[net])
         riser, plate = quad.riser[net]
-        area = d.box("met2", start, y - TRACK / 2, riser + 0.3, y + TRACK / 2)
-        d.label("met2", net, area)
+        y = gates.right[net]
         d.via("met2", "met4", riser - 0.3, y - TRACK / 2, riser + 0.3, y + TRACK / 2)
         d.box("met4", riser - 0.3, y - TRACK / 2, riser + 0.3, plate + 0.5)
-    vcas_xs = [x for x, n in cascode_pads if n == "vcas"]
-    area = d.box("met2", min(vcas_xs) - 0.3, y_vcas - VCAS / 2, max(vcas_xs) + 0.3, y_vcas + VCAS / 2)
-    d.label("met2", "vcas", area)
+
+    # draw the drain tracks
     for net, y in y_drain.items():
         xs = [x for x, n in cascode.columns if n.startswith("drain")]
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
@@ -326,18 +422,69 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
         d.via("met2", "met3", x0, y - DRAIN / 2, x1, y + DRAIN / 2)
         d.label("met2", net, area)
 
+    # place the feed resistors left of the rows, their upper heads under the cascode gate tracks
+    resistor_top = cas_heights[0] - TRACK / 2 - 0.75
+    order = sorted(cascodes.nets, key=cascodes.left.get)
+    feeds = {net: -3.0 - i * (FEED_SPACE + FEED_W) for i, net in enumerate(order)}
+    heads = {}
+    for net, x in feeds.items():
+        upper, lower = feed_resistor(d, x, resistor_top, FEED_W, FEED_L)
+        heads[net] = lower
+        y = cascodes.left[net]
+        d.box("met1", x - 0.175, upper[1], x + 0.175, y + 0.16)
+        d.centred("via1", x, y, 0.15, 0.15)
+    xs = sorted(feeds.values())
+    poly_bottom = resistor_top - 2 * HEAD - FEED_L
+    d.box("rpm", xs[0] - FEED_W / 2 - 0.2, poly_bottom - 0.2, xs[-1] + FEED_W / 2 + 0.2, resistor_top + 0.2)
+
+    # join the lower heads into the vcas port
+    low = min(box[1] for box in heads.values())
+    area = d.box("met1", xs[0] - 0.175, low, xs[-1] + 0.175, low + HEAD)
+    d.label("met1", "vcas", area)
+
+    # place the hold capacitors left of the resistors on one vss bottom plate
+    # The via stacks that feed the top plates stand above the capm, outside Magic's capm space.
+    hold_top = cas_heights[0] - TRACK / 2 - CAPM_CLEAR - 0.2
+    hold_right = xs[0] - FEED_W / 2 - 1.5
+    holds = {}
+    x = hold_right
+    for net in sorted(feeds, key=feeds.get, reverse=True):
+        holds[net] = mim(d, x - HOLD_W, hold_top - HOLD_L, HOLD_W, HOLD_L)
+        x -= HOLD_W + HOLD_SPACE
+    far_left = min(box[0] for box in holds.values())
+
+    # feed each top plate from its track, both tracks running out to the far capacitor
+    ends = {net: (far_left + HOLD_W / 2 - 0.3, max(x for x, n in cascode_pads if n == net) + 0.3)
+            for net in cascodes.nets}
+    pieces = cascodes.draw(d, ends)
+    for net in cascodes.nets:
+        d.label("met2", net, pieces[net])
+        x0, y0, x1, y1 = holds[net]
+        x = (x0 + x1) / 2
+        y = cascodes.left[net]
+        d.via("met2", "met4", x - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2)
+        d.box("met4", x - 0.3, y1 - 0.5, x + 0.3, y + TRACK / 2)
+
     # close the substrate tap ring, whose wide bottom side is the source strap
-    ring = (left - 2.0, strap_top - STRAP, quad.right + 2.0, ring_top + RING)
+    ring_left = far_left - 0.2 - 1.0 - RING
+    ring_bottom = min(strap_top - STRAP, hold_top - HOLD_L - 1.5)
+    ring = (ring_left, ring_bottom, quad.right + 2.0, ring_top + RING)
     strap = tap_ring(d, ring, strap_top)
     d.label("met1", "vss", strap)
 
-    # add a tap across the ring above the cascodes, for latch-up spacing
+    # tie the shared bottom plate of the hold capacitors to the left side of the ring
+    plate = (ring_left, hold_top - HOLD_L - 0.2, hold_right + 0.2, hold_top + 0.2)
+    d.box("met3", *plate)
+    d.via("met1", "met3", ring_left, plate[1], ring_left + RING, plate[3])
+
+    # add a tap across the rows above the cascodes, for latch-up spacing, joined to the ring on the right
     top = cascode.y1 + 0.8
-    d.box("tap", ring[0], top, ring[2], top + 0.41)
-    d.box("psdm", ring[0], top - 0.125, ring[2], top + 0.535)
-    d.box("li", ring[0], top, ring[2], top + 0.41)
-    d.cuts("licon", ring[0] + RING + 0.3, top + 0.12, ring[2] - RING - 0.3, top + 0.29)
-    return d, quad
+    start = pair.start - 1.0
+    d.box("tap", start, top, ring[2], top + 0.41)
+    d.box("psdm", start - 0.125, top - 0.125, ring[2], top + 0.535)
+    d.box("li", start, top, ring[2], top + 0.41)
+    d.cuts("licon", start + 0.3, top + 0.12, ring[2] - RING - 0.3, top + 0.29)
+    return d, quad, (pair, cascode)
 
 
 class Quad:
@@ -352,8 +499,8 @@ class Quad:
         self.drawing, self.y_x = drawing, y_x
         self.side = {"cn1": cn1_side, "cn2": cn2_side}
         self.x_mid = x0 + max(cn1_side, cn2_side) + CN_COLUMN_GAP / 2
-        self.row_low_top = y_x["x_p"] - CN_TRACK_MARGIN      # capm top of the lower row
-        self.row_high_bottom = y_x["x_n"] + CN_TRACK_MARGIN  # capm bottom of the upper row
+        self.row_low_top = min(y_x.values()) - CN_TRACK_MARGIN      # capm top of the lower row
+        self.row_high_bottom = max(y_x.values()) + CN_TRACK_MARGIN  # capm bottom of the upper row
         self.left = self.x_mid - CN_COLUMN_GAP / 2 - max(cn1_side, cn2_side) - 0.2
 
         # (name, capacitor, column, row) with the columns from the centre line outward
@@ -373,11 +520,7 @@ class Quad:
         self.tab_end, self.riser = {}, {}
         rights = []
         for name, capacitor, column, row in self.units:
-            x0, y0, x1, y1 = self.capm(capacitor, column, row)
-            d.box("capm", x0, y0, x1, y1)
-            d.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-            d.cuts("via3", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
-            d.box("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+            x0, y0, x1, y1 = mim(d, *self.capm(capacitor, column, row)[:2], self.side[capacitor], self.side[capacitor])
             rights.append(x1 + 0.2)
             gate, node = self.nets[capacitor]
 
@@ -465,25 +608,33 @@ def tap_ring(d, ring, strap_top):
     return strap
 
 
-def pair_offset(cascode, nets, width):
-    """Place the common-source row so that no x_n column that rises past the x_p track meets an
-    x_p column of the cascodes coming down past the x_n track."""
-    centre = (cascode.start + cascode.end - width) / 2
-    falling = [x for x, net in cascode.columns if net == "x_p"]
-    for step in range(400):
-        for offset in (centre + step * 0.005, centre - step * 0.005):
-            rising = [offset + COLUMN / 2 + i * PITCH for i, net in enumerate(nets) if net == "x_n"]
-            if all(abs(a - b) >= COLUMN_M1 + 0.2 for a in rising for b in falling):
-                return snap(offset)
-    raise SystemExit("no place for the common-source row clears the cascode x_p columns")
+JUNCTION_NETS = {"M1": ("pair", "x_p", "vss"), "M2": ("pair", "x_n", "vss"),
+                 "M3": ("cascode", "drain_p", "x_p"), "M4": ("cascode", "drain_n", "x_n")}
+
+
+def junctions(rows):
+    """ad, as, pd and ps of each of M1 to M4 as drawn."""
+    pair, cascode = rows
+    table = {}
+    for device, (row, drain, source) in JUNCTION_NETS.items():
+        row = pair if row == "pair" else cascode
+        ad, pd = row.junctions(device, drain)
+        as_, ps = row.junctions(device, source)
+        table[device] = {"ad": round(ad, 3), "as": round(as_, 3), "pd": round(pd, 3), "ps": round(ps, 3)}
+    return table
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw driver_core into a GDS file.")
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "gds" / "driver_core.gds")
+    parser.add_argument("--junctions", action="store_true", help="print the drawn junctions of M1 to M4 and exit")
     args = parser.parse_args()
+    drawing, quad, rows = build()
+    if args.junctions:
+        for device, values in junctions(rows).items():
+            print(device, " ".join(f"{key}={value:g}" for key, value in values.items()))
+        return
     print("drawing driver_core")
-    drawing, quad = build()
     drawing.write(args.output)
     box = drawing.cell.dbbox()
     print(f"wrote {args.output} ({box.width():.2f} x {box.height():.2f} um, crossing wires {quad.wire_length:.2f} um each)")
