@@ -3,12 +3,12 @@
 .subckt driver_core gate_p gate_n drain_p drain_n vcas vss
 
 * common-source pair
-xm1 x_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=144 pd=259.2 ps=388.8 $ 24 fingers of 10 um at 3.8 mA, a finger copied from the bias replica. Junctions as drawn (6 islands of four fingers), perimeters with the gate edges as Magic extracts them
-xm2 x_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=144 pd=259.2 ps=388.8 $ matches M1
+xm1 x_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=36 as=144 pd=247.2 ps=388.8 $ 24 fingers of 10 um at 3.8 mA, a finger copied from the bias replica. Junctions as drawn (x strips shared with M3), perimeters with the gate edges as Magic extracts them
+xm2 x_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=36 as=144 pd=247.2 ps=388.8 $ matches M1
 
 * cascodes
-xm3 drain_p cas_p x_p vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=144 as=96 pd=388.8 ps=259.2 $ fingers of M1, so one replica finger of each sets x. Junctions as drawn (6 islands of four fingers, drains outside), perimeters as for M1
-xm4 drain_n cas_n x_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=144 as=96 pd=388.8 ps=259.2 $ matches M3
+xm3 drain_p cas_p x_p vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=36 pd=259.2 ps=247.2 $ fingers of M1, so one replica finger of each sets x. Junctions as drawn, perimeters as for M1
+xm4 drain_n cas_n x_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=36 pd=259.2 ps=247.2 $ matches M3
 
 * self-biased cascode gates
 * Each gate is fed from vcas through a large resistor and held by a MIM, so it

@@ -2,6 +2,7 @@
 # Driver core layout
 
 import argparse
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -33,20 +34,23 @@ STACK = ["met1", "met2", "met3", "met4", "met5"]
 # transistors
 FINGER = 10.0
 GATE_L = 0.15
-COLUMN = 0.8             # diffusion between gates, one contact column
+COLUMN = 0.8             # source or drain diffusion between gates, one contact column
 PITCH = COLUMN + GATE_L
 COLUMN_LI = 0.17
 COLUMN_M1 = 0.4
-ISLAND_GAP = 2 * PITCH - COLUMN   # keeps every column on one grid across a break
+ISLAND_GAP = 0.35        # diffusion space between unit islands
 CENTRE_GAP = ISLAND_GAP + 2 * PITCH   # room for the track swaps between the middle units
-BAR_GAP = 0.2            # diffusion edge to the poly bar of a unit
+BAR_GAP = 0.35           # diffusion edge to the poly bars, past the ends of the fingers fed from the other side
 BAR = 0.35
 PAD = 0.33               # poly and li around a gate licon
 STUB = 0.32
 
-# unit order, A on the p side and B on the n side, four fingers a unit in both rows
+# unit order, A on the p side and B on the n side, four fingers of the pair and four of the cascode a unit
 UNIT_ORDER = "ABBA" * 3
-UNIT_FINGERS = 4
+STRIP = 0.3              # x diffusion between an M1 and an M3 finger, one licon wide
+X_STRAP = 0.26           # least met2 around via1
+X_SPACE = 1.5            # centre to centre of the x tracks in the quad
+X_EDGE = 1.0             # x strap centre from the diffusion edge, where the column metal stops short
 
 # neutralization capacitors, capm side of each unit (w = l)
 CN1_SIDE = 3.2
@@ -130,36 +134,38 @@ class Drawing:
 
 
 class Row:
-    """A row of nfet fingers of one width, in islands of diffusion, with the gate contacts on one side."""
+    """One row of nfet fingers of one width, in islands of diffusion. Each gate finger is fed
+    from a poly bar below or above the row, and each diffusion column has its own width."""
 
-    def __init__(self, drawing, x, y, below):
+    def __init__(self, drawing, x, y):
         self.drawing, self.start, self.x = drawing, x, x
-        self.y0, self.y1, self.below = y, y + FINGER, below
-        self.columns = []    # (x, net)
-        self.gates = []      # (x, net)
-        self.bars = []       # (left gate x, right gate x, contact xs, net)
-        self.dummies = []    # gate x of each dummy finger
-        self.units = []      # (device, column nets) of each unit island
+        self.y0, self.y1 = y, y + FINGER
+        self.columns = []    # (x, width, net)
+        self.gates = []      # (x, net, side, device)
+        self.bars = []       # (side, left x, right x, contact xs, net)
+        self.dummies = []    # gate x of each dummy finger, fed from below
+        self.islands = []    # (first column, last column, first gate) of each island
 
-    def island(self, nets, gates, bars=(), dummies=(), device=None):
-        """Column nets from left to right, the gate net between each two, and the poly bars as
-        (first gate, last gate, columns under a contact)."""
-        first = len(self.gates)
-        origin = self.x + COLUMN / 2
-        for i, net in enumerate(nets):
-            self.columns.append((origin + i * PITCH, net))
-        for i, net in enumerate(gates):
-            self.gates.append((origin + (i + 0.5) * PITCH, net))
+    def island(self, nets, widths, gates, bars=(), dummies=()):
+        """Columns from left to right with their widths, the gates between each two as
+        (net, side, device), and the poly bars as (side, first column, last column, contact columns)."""
+        first_column, first_gate = len(self.columns), len(self.gates)
+        x = self.x
+        for i, (net, width) in enumerate(zip(nets, widths)):
+            self.columns.append((x + width / 2, width, net))
+            x += width
+            if i < len(gates):
+                self.gates.append((x + GATE_L / 2, *gates[i]))
+                x += GATE_L
         for i in dummies:
-            self.dummies.append(self.gates[first + i][0])
-        for left, right, contacts in bars:
-            self.bars.append((self.gates[first + left][0], self.gates[first + right][0],
-                              [origin + c * PITCH for c in contacts], gates[left]))
-        if device:
-            self.units.append((device, list(nets)))
-        right = origin - COLUMN / 2 + len(nets) * COLUMN + len(gates) * GATE_L
-        self.drawing.box("diff", self.x, self.y0, right, self.y1)
-        self.x = right + ISLAND_GAP
+            self.dummies.append(self.gates[first_gate + i][0])
+        for bar_side, left, right, contacts in bars:
+            xs = [self.columns[first_column + c][0] for c in contacts]
+            net = next(g[0] for g in gates if g[1] == bar_side)
+            self.bars.append((bar_side, self.columns[first_column + left][0], self.columns[first_column + right][0], xs, net))
+        self.islands.append((first_column, len(self.columns) - 1, first_gate))
+        self.drawing.box("diff", self.x, self.y0, x, self.y1)
+        self.x = x + ISLAND_GAP
 
     def skip(self, distance):
         self.x += distance
@@ -168,9 +174,9 @@ class Row:
     def end(self):
         return self.x - ISLAND_GAP
 
-    def bar_y(self):
-        """Centre of the poly bars and gate pads."""
-        if self.below:
+    def bar_y(self, bar_side):
+        """Centre of the poly bars and gate pads on one side."""
+        if bar_side == "below":
             return self.y0 - BAR_GAP - BAR / 2
         return self.y1 + BAR_GAP + BAR / 2
 
@@ -178,55 +184,99 @@ class Row:
         d = self.drawing
         d.box("nsdm", self.start - 0.125, self.y0 - 0.125, self.end + 0.125, self.y1 + 0.125)
 
-        # draw the contact columns
-        for x, _ in self.columns:
+        # draw the full contact columns, which carry current along their length
+        for x, width, net in self.columns:
+            if width < COLUMN:
+                continue
             span = contact_span(self.y0, self.y1)
             d.cuts("licon", x - 0.085, self.y0 + 0.06, x + 0.085, self.y1 - 0.06)
             d.box("li", x - COLUMN_LI / 2, span[0] - 0.08, x + COLUMN_LI / 2, span[1] + 0.08)
-            d.cuts("mcon", x - 0.085, self.y0 + 0.06, x + 0.085, self.y1 - 0.06)
+            low, high = self.metal_span(net)
+            # keep the cuts inside the li and centred on the 5 nm grid
+            low, high = math.ceil(max(low + 0.06, span[0]) * 100) / 100, math.floor(min(high - 0.06, span[1]) * 100) / 100
+            d.cuts("mcon", x - 0.085, low, x + 0.085, high)
 
-        # run each finger out to its bar on the contact side and 0.13 um past the diffusion on the other
-        middle = self.bar_y()
-        near = middle + (BAR / 2 if self.below else -BAR / 2)
-        far_end = self.y1 + 0.13 if self.below else self.y0 - 0.13
-        for x, _ in self.gates:
-            d.box("poly", x - GATE_L / 2, near, x + GATE_L / 2, far_end)
+        # run each finger from its bar across the diffusion and 0.13 um past the far edge
+        for x, net, gate_side, _ in self.gates:
+            middle = self.bar_y(gate_side)
+            if gate_side == "below":
+                d.box("poly", x - GATE_L / 2, middle + BAR / 2, x + GATE_L / 2, self.y1 + 0.13)
+            else:
+                d.box("poly", x - GATE_L / 2, self.y0 - 0.13, x + GATE_L / 2, middle - BAR / 2)
 
         # draw the bars and dummy pads, each with a licon to li and met1
         pads = []
-        for left, right, contacts, net in self.bars:
-            d.box("poly", left - GATE_L / 2, middle - BAR / 2, right + GATE_L / 2, middle + BAR / 2)
-            pads += [(x, net) for x in contacts]
+        for bar_side, left, right, contacts, net in self.bars:
+            middle = self.bar_y(bar_side)
+            start, stop = min(left - GATE_L / 2, min(contacts) - PAD / 2), max(right + GATE_L / 2, max(contacts) + PAD / 2)
+            d.box("poly", start, middle - BAR / 2, stop, middle + BAR / 2)
+            pads += [(x, bar_side, net) for x in contacts]
         for x in self.dummies:
-            d.centred("poly", x, middle, PAD, BAR)
-            pads.append((x, "vss"))
-        for x, net in pads:
+            d.centred("poly", x, self.bar_y("below"), PAD, BAR)
+            pads.append((x, "below", "vss"))
+        for x, bar_side, net in pads:
+            middle = self.bar_y(bar_side)
             d.centred("licon", x, middle, 0.17, 0.17)
             d.centred("li", x, middle, PAD, PAD)
             if net != "vss":
                 d.centred("mcon", x, middle, 0.17, 0.17)
                 d.centred("met1", x, middle, STUB, 0.29)
-        d.box("npc", self.start, middle - BAR / 2 - 0.01, self.end, middle + BAR / 2 + 0.01)
+        for bar_side in ("below", "above"):
+            middle = self.bar_y(bar_side)
+            d.box("npc", self.start, middle - BAR / 2 - 0.01, self.end, middle + BAR / 2 + 0.01)
 
         # tie each dummy gate to the vss column on its left
         # The mcon sits off centre, so the met1 keeps its space from the column on the right.
+        middle = self.bar_y("below")
         for x in self.dummies:
             d.centred("mcon", x - 0.08, middle, 0.17, 0.17)
             d.box("met1", x - PITCH / 2, middle - 0.145, x - 0.08 + 0.145, middle + 0.145)
         return pads
 
-    def column_metal(self, x, y_from, y_to):
+    def metal_span(self, net):
+        """Heights of the met1 over a full column inside the row. The sources stop short of the
+        upper x strap and the drains of the lower one, so each strap crosses one kind of column."""
+        if net == "vss":
+            return self.y0, self.y1 - X_EDGE - X_STRAP / 2 - 0.3
+        return self.y0 + X_EDGE + X_STRAP / 2 + 0.3, self.y1
+
+    def column_metal(self, x, y_from, y_to, net):
         """met1 over one contact column, stretched to y_from and y_to."""
+        inside = self.metal_span(net)
         low, high = sorted((y_from, y_to))
-        self.drawing.box("met1", x - COLUMN_M1 / 2, min(low, self.y0), x + COLUMN_M1 / 2, max(high, self.y1))
+        self.drawing.box("met1", x - COLUMN_M1 / 2, min(low, inside[0]), x + COLUMN_M1 / 2, max(high, inside[1]))
+
+    def strip_contact(self, x, y):
+        """One licon, li, mcon, met1 and via1 onto met2 at height y of a narrow x strip."""
+        d = self.drawing
+        d.centred("licon", x, y, 0.17, 0.17)
+        d.centred("li", x, y, 0.17, 0.33)
+        d.centred("mcon", x, y, 0.17, 0.17)
+        d.centred("met1", x, y, 0.26, 0.32)
+        d.centred("via1", x, y, 0.15, 0.15)
 
     def junctions(self, device, net):
-        """Area and perimeter of the diffusion of one net in the units of one device.
+        """Area and perimeter of the diffusion of one net next to the fingers of one device.
 
-        The perimeter counts the gate edges too, as Magic's extraction does, so that the
-        schematic and the extracted core carry the same junctions."""
-        columns = sum(nets.count(net) for name, nets in self.units if name == device)
-        return columns * COLUMN * FINGER, columns * (2 * COLUMN + 2 * FINGER)
+        A column shared by two fingers is split between them, and the perimeter counts the
+        gate edges too, as Magic's extraction does, so that the schematic and the extracted
+        core carry the same junctions."""
+        area = perimeter = 0.0
+        for first, last, first_gate in self.islands:
+            for index in range(first, last + 1):
+                x, width, column_net = self.columns[index]
+                if column_net != net:
+                    continue
+                neighbours = []
+                gate = first_gate + (index - first)
+                if index > first:
+                    neighbours.append(self.gates[gate - 1][3])
+                if index < last:
+                    neighbours.append(self.gates[gate][3])
+                share = neighbours.count(device) / len(neighbours)
+                area += share * width * FINGER
+                perimeter += share * (2 * width + 2 * FINGER)
+        return area, perimeter
 
 
 def contact_span(y0, y1):
@@ -271,10 +321,11 @@ class TrackPair:
         # carry the second net over it on met3
         (x0, x1), y_a, y_b = ends[second], self.left[second], self.right[second]
         pieces[second] = d.box("met2", x0, y_a - w, lead + w, y_a + w)
-        d.via("met2", "met3", lead - w, y_a - w, lead + w, y_a + w)
-        d.box("met3", lead - w, y_a - w, landing + w, y_a + w)
-        d.box("met3", landing - w, min(y_a, y_b) - w, landing + w, max(y_a, y_b) + w)
-        d.via("met2", "met3", landing - w, y_b - w, landing + w, y_b + w)
+        v, u = max(w, 0.225), max(w, 0.15)
+        d.via("met2", "met3", lead - v, y_a - v, lead + v, y_a + v)
+        d.box("met3", lead - u, y_a - u, landing + u, y_a + u)
+        d.box("met3", landing - u, min(y_a, y_b) - u, landing + u, max(y_a, y_b) + u)
+        d.via("met2", "met3", landing - v, y_b - v, landing + v, y_b + v)
         d.box("met2", landing - w, y_b - w, x1, y_b + w)
         return pieces
 
@@ -313,99 +364,83 @@ def mim(d, x0, y0, width, length):
 def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     d = Drawing("driver_core")
 
-    # set the heights of the rows and tracks
-    gate_heights = (-1.3, -1.3 - TRACK - TRACK_SPACE)
+    # set the heights of the row and tracks
+    gate_heights = (-BAR_GAP - BAR - 0.9, -BAR_GAP - BAR - 0.9 - TRACK - TRACK_SPACE)
     strap_top = gate_heights[1] - TRACK / 2 - 0.4
-    x_heights = (FINGER + 1.0, FINGER + 1.0 + TRACK + TRACK_SPACE)
-    cascode_y = x_heights[1] + TRACK / 2 + 1.05
-    cas_low = cascode_y + FINGER + BAR_GAP + BAR + 0.75
+    x_heights = (FINGER - X_EDGE, X_EDGE)
+    cas_low = FINGER + BAR_GAP + BAR + 1.4
     cas_heights = (cas_low, cas_low + TRACK + TRACK_SPACE)
     y_drain = {"drain_p": cas_heights[1] + TRACK / 2 + 0.5 + DRAIN / 2}
     y_drain["drain_n"] = y_drain["drain_p"] + DRAIN + 0.4
     ring_top = y_drain["drain_n"] + DRAIN / 2 + 0.8
 
-    # lay out both rows on one column grid, a dummy island at each end and a unit island each
-    # Each pair unit sits under the cascode unit of its own side, so their x columns line up.
-    pair = Row(d, 0.0, 0.0, below=True)
-    cascode = Row(d, 0.0, cascode_y, below=False)
-    for row in (pair, cascode):
-        row.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
-    bar = [(0, UNIT_FINGERS - 1, list(range(1, UNIT_FINGERS, 2)))]
+    # lay out one row, a dummy island at each end and a unit island each
+    # M1 and M3 share each x strip, so no contact column carries x. A unit runs
+    # vss, M1, x, M3, drain, M3, x, M1, vss, M1, x, M3, drain, M3, x, M1, vss.
+    row = Row(d, 0.0, 0.0)
+    dummy = [("vss", "below", None)] * 2
+    row.island(["vss"] * 3, [COLUMN] * 3, dummy, dummies=[0, 1])
     for unit, letter in enumerate(UNIT_ORDER):
         node, gate = side(letter, "x_p", "x_n"), side(letter, "gate_p", "gate_n")
         drain, cas = side(letter, "drain_p", "drain_n"), side(letter, "cas_p", "cas_n")
-        for row, device, net, gate_net in ((pair, side(letter, "M1", "M2"), "vss", gate),
-                                           (cascode, side(letter, "M3", "M4"), drain, cas)):
-            nets = [net if i % 2 == 0 else node for i in range(UNIT_FINGERS + 1)]
-            row.island(nets, [gate_net] * UNIT_FINGERS, bars=bar, device=device)
+        pair, cascode = (gate, "below", side(letter, "M1", "M2")), (cas, "above", side(letter, "M3", "M4"))
+        nets = ["vss", node, drain, node, "vss", node, drain, node, "vss"]
+        widths = [COLUMN if net == "vss" or net == drain else STRIP for net in nets]
+        gates = [pair, cascode, cascode, pair, pair, cascode, cascode, pair]
+        row.island(nets, widths, gates, bars=[("below", 0, 8, [2, 6]), ("above", 0, 8, [0, 8])])
         if unit == len(UNIT_ORDER) // 2 - 1:
-            swap = pair.end + CENTRE_GAP / 2
-            for row in (pair, cascode):
-                row.skip(CENTRE_GAP - ISLAND_GAP)
-    for row in (pair, cascode):
-        row.island(["vss"] * 3, ["vss"] * 2, dummies=[0, 1])
-    assert [x for x, _ in pair.columns] == [x for x, _ in cascode.columns]
-
-    pair_pads = pair.draw()
-    cascode_pads = cascode.draw()
+            swap = row.end + CENTRE_GAP / 2
+            row.skip(CENTRE_GAP - ISLAND_GAP)
+    row.island(["vss"] * 3, [COLUMN] * 3, dummy, dummies=[0, 1])
+    pads = row.draw()
 
     # pair the tracks, each swapping heights at the row centre
     gates = TrackPair(("gate_p", "gate_n"), gate_heights, swap)
     nodes = TrackPair(("x_p", "x_n"), x_heights, swap)
+    lower = min(nodes.nets, key=nodes.right.get)
+    quad_heights = {net: FINGER / 2 + (-1 if net == lower else 1) * X_SPACE / 2 for net in nodes.nets}
     cascodes = TrackPair(("cas_p", "cas_n"), cas_heights, swap)
 
-    # run the common-source sources down to the strap
-    for x, net in pair.columns:
+    # run the sources down to the strap, the drains up to their track and each x strip onto its strap
+    for x, width, net in row.columns:
         if net == "vss":
-            pair.column_metal(x, pair.y0, strap_top)
-
-    # join each x column of the pair to the one above it, with a via onto its own track
-    for x, net in pair.columns:
-        if net.startswith("x"):
-            d.box("met1", x - COLUMN_M1 / 2, pair.y0, x + COLUMN_M1 / 2, cascode.y1)
-            d.centred("via1", x, nodes.y(net, x), 0.15, 0.15)
-
-    # run the cascode drains up to their drain track and the dummies to the ring
-    for x, net in cascode.columns:
-        if net == "vss":
-            cascode.column_metal(x, cascode.y1, ring_top)
+            row.column_metal(x, row.y0, strap_top, net)
         elif net.startswith("drain"):
             top = y_drain[net] + DRAIN / 2
-            cascode.column_metal(x, cascode.y1, top)
+            row.column_metal(x, row.y1, top, net)
             d.cuts("via1", x - 0.075, top - DRAIN + 0.1, x + 0.075, top - 0.1)
+        else:
+            row.strip_contact(x, nodes.y(net, x))
 
-    # drop the gate stubs to their tracks
-    for x, net in pair_pads:
+    # drop the gate stubs to their tracks and raise the cascode gate stubs to theirs
+    for x, bar_side, net in pads:
         if net == "vss":
             continue
-        y = gates.y(net, x)
-        d.box("met1", x - STUB / 2, pair.bar_y(), x + STUB / 2, y - 0.16)
+        tracks = gates if bar_side == "below" else cascodes
+        y = tracks.y(net, x)
+        toward = -1 if bar_side == "below" else 1
+        d.box("met1", x - STUB / 2, row.bar_y(bar_side), x + STUB / 2, y + toward * 0.16)
         d.centred("via1", x, y, 0.15, 0.15)
 
-    # raise the cascode gate stubs to their tracks
-    for x, net in cascode_pads:
-        if net == "vss":
-            continue
-        y = cascodes.y(net, x)
-        d.box("met1", x - STUB / 2, cascode.bar_y(), x + STUB / 2, y + 0.16)
-        d.centred("via1", x, y, 0.15, 0.15)
-
-    # place the neutralization quad right of the rows
-    quad = Quad(d, max(pair.end, cascode.end) + 2.5, nodes.right, cn1_side, cn2_side)
+    # place the neutralization quad right of the row
+    quad = Quad(d, row.end + 3.5, quad_heights, cn1_side, cn2_side)
     quad.draw()
 
-    # draw the x tracks into the quad
+    # draw the x straps, which turn to the quad's track heights past the row
     handover = quad.left - 1.0
-    ends = {net: (min(x for x, n in pair.columns if n == net) - 0.3, handover + 0.3) for net in nodes.nets}
-    pieces = nodes.draw(d, ends)
+    turn = row.end + 1.0
+    ends = {net: (min(x for x, _, n in row.columns if n == net) - 0.3, turn) for net in nodes.nets}
+    pieces = nodes.draw(d, ends, width=X_STRAP)
     for net in nodes.nets:
         d.label("met2", net, pieces[net])
-        y = nodes.right[net]
-        d.box("met1", handover - 0.3, y - TRACK / 2, max(handover, quad.tab_end.get(net, handover)) + 0.3, y + TRACK / 2)
-        d.cuts("via1", handover - 0.3 + 0.085, y - TRACK / 2 + 0.085, handover + 0.3 - 0.085, y + TRACK / 2 - 0.085)
+        y = quad_heights[net]
+        d.box("met2", turn - X_STRAP / 2, nodes.right[net], turn + X_STRAP / 2, y)
+        d.box("met2", turn - X_STRAP / 2, y - X_STRAP / 2, handover, y + X_STRAP / 2)
+        d.box("met1", handover - 0.3, y - X_STRAP / 2, max(handover, quad.tab_end.get(net, handover)) + 0.3, y + X_STRAP / 2)
+        d.via("met1", "met2", handover - 0.3, y - TRACK / 2, handover + 0.3, y + TRACK / 2)
 
     # draw the gate tracks to the quad risers
-    ends = {net: (min(x for x, n in pair_pads if n == net) - 0.3, quad.riser[net][0] + 0.3) for net in gates.nets}
+    ends = {net: (min(x for x, s, n in pads if n == net) - 0.3, quad.riser[net][0] + 0.3) for net in gates.nets}
     pieces = gates.draw(d, ends)
     for net in gates.nets:
         d.label("met2", net, pieces[net])
@@ -416,13 +451,13 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
 
     # draw the drain tracks
     for net, y in y_drain.items():
-        xs = [x for x, n in cascode.columns if n.startswith("drain")]
+        xs = [x for x, _, n in row.columns if n.startswith("drain")]
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
         area = d.box("met2", x0, y - DRAIN / 2, x1, y + DRAIN / 2)
         d.via("met2", "met3", x0, y - DRAIN / 2, x1, y + DRAIN / 2)
         d.label("met2", net, area)
 
-    # place the feed resistors left of the rows, their upper heads under the cascode gate tracks
+    # place the feed resistors left of the row, their upper heads under the cascode gate tracks
     resistor_top = cas_heights[0] - TRACK / 2 - 0.75
     order = sorted(cascodes.nets, key=cascodes.left.get)
     feeds = {net: -3.0 - i * (FEED_SPACE + FEED_W) for i, net in enumerate(order)}
@@ -454,7 +489,7 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     far_left = min(box[0] for box in holds.values())
 
     # feed each top plate from its track, both tracks running out to the far capacitor
-    ends = {net: (far_left + HOLD_W / 2 - 0.3, max(x for x, n in cascode_pads if n == net) + 0.3)
+    ends = {net: (far_left + HOLD_W / 2 - 0.3, max(x for x, s, n in pads if n == net) + 0.3)
             for net in cascodes.nets}
     pieces = cascodes.draw(d, ends)
     for net in cascodes.nets:
@@ -477,14 +512,14 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     d.box("met3", *plate)
     d.via("met1", "met3", ring_left, plate[1], ring_left + RING, plate[3])
 
-    # add a tap across the rows above the cascodes, for latch-up spacing, joined to the ring on the right
-    top = cascode.y1 + 0.8
-    start = pair.start - 1.0
+    # add a tap above the row, for latch-up spacing, joined to the ring on the right
+    top = row.y1 + 0.95
+    start = row.start - 1.0
     d.box("tap", start, top, ring[2], top + 0.41)
     d.box("psdm", start - 0.125, top - 0.125, ring[2], top + 0.535)
     d.box("li", start, top, ring[2], top + 0.41)
     d.cuts("licon", start + 0.3, top + 0.12, ring[2] - RING - 0.3, top + 0.29)
-    return d, quad, (pair, cascode)
+    return d, quad, row
 
 
 class Quad:
@@ -608,16 +643,13 @@ def tap_ring(d, ring, strap_top):
     return strap
 
 
-JUNCTION_NETS = {"M1": ("pair", "x_p", "vss"), "M2": ("pair", "x_n", "vss"),
-                 "M3": ("cascode", "drain_p", "x_p"), "M4": ("cascode", "drain_n", "x_n")}
+JUNCTION_NETS = {"M1": ("x_p", "vss"), "M2": ("x_n", "vss"), "M3": ("drain_p", "x_p"), "M4": ("drain_n", "x_n")}
 
 
-def junctions(rows):
+def junctions(row):
     """ad, as, pd and ps of each of M1 to M4 as drawn."""
-    pair, cascode = rows
     table = {}
-    for device, (row, drain, source) in JUNCTION_NETS.items():
-        row = pair if row == "pair" else cascode
+    for device, (drain, source) in JUNCTION_NETS.items():
         ad, pd = row.junctions(device, drain)
         as_, ps = row.junctions(device, source)
         table[device] = {"ad": round(ad, 3), "as": round(as_, 3), "pd": round(pd, 3), "ps": round(ps, 3)}
@@ -629,9 +661,9 @@ def main():
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "gds" / "driver_core.gds")
     parser.add_argument("--junctions", action="store_true", help="print the drawn junctions of M1 to M4 and exit")
     args = parser.parse_args()
-    drawing, quad, rows = build()
+    drawing, quad, row = build()
     if args.junctions:
-        for device, values in junctions(rows).items():
+        for device, values in junctions(row).items():
             print(device, " ".join(f"{key}={value:g}" for key, value in values.items()))
         return
     print("drawing driver_core")

@@ -28,8 +28,8 @@ def schematic_junctions(text):
 
 @pytest.fixture(scope="module")
 def drawn():
-    _, _, rows = build()
-    return junctions(rows)
+    _, _, row = build()
+    return junctions(row)
 
 
 def test_schematic_carries_the_drawn_junctions(drawn):
@@ -42,9 +42,10 @@ def test_schematic_carries_the_drawn_junctions(drawn):
 
 
 def test_drawing_counts_known_columns(drawn):
-    # 6 units of 5 columns of 0.8 x 10 um a device, with x on the two inner columns of each unit
-    assert drawn["M1"] == pytest.approx({"ad": 96.0, "as": 144.0, "pd": 259.2, "ps": 388.8})
-    assert drawn["M3"] == pytest.approx({"ad": 144.0, "as": 96.0, "pd": 388.8, "ps": 259.2})
+    # 6 units a device, each with three vss and two drain columns of 0.8 x 10 um and four x
+    # strips of 0.3 x 10 um, every strip split between an M1 and an M3 finger
+    assert drawn["M1"] == pytest.approx({"ad": 36.0, "as": 144.0, "pd": 247.2, "ps": 388.8})
+    assert drawn["M3"] == pytest.approx({"ad": 96.0, "as": 36.0, "pd": 259.2, "ps": 247.2})
 
 
 def test_missing_junction_fails():
