@@ -137,16 +137,16 @@ operating point, and a two-level trial then gave the same operating point at bot
 Internal nodes over their wiring budget
 ---------------------------------------
 
-The plan allows 20 fF of drawn wiring on each internal node. The drawn core puts about 74 fF on
-x_p and on x_n (extracted, ``signoff extract``), most of it sidewall coupling along the contact
+The plan allows 20 fF of drawn wiring on each internal node. The first drawn core put about 74 fF
+on x_p and on x_n (extracted, ``signoff extract``), most of it sidewall coupling along the contact
 columns that carry x in both rows: about 32 fF to vss, 25 fF to the node's own drain, 8 fF to the
 other x and 3 fF to vcas. Contact columns widened to 1.6 um brought it to 66 fF. A stacked row in
 which M1 and M3 share the x diffusion gave 30 and 35 fF, but the sides then differed by 4.5 fF
 against the 2 fF allowed, and the drains came within 0.6 um of the M1 gates, which added 1.3 fF
-from gate to drain and pulled Cn_eff/Cgd_eff down to 0.65. The two-row floorplan was kept, and the
-budget stays open in the pending list. The drain-to-x coupling bypasses the cascode and costs about
-3 dB of S12 at tt (-57.7 dB in the sp bench of the signoff run, against -61.1 dB from make worth
-on the schematic core without wire estimates), far inside the specification's -30 dB.
+from gate to drain and pulled Cn_eff/Cgd_eff down to 0.65. The two-row floorplan was kept then, and
+the single row of the fourth attempt replaced it. The drain-to-x coupling bypasses the cascode and
+costs about 3 dB of S12 at tt (-57.7 dB in the sp bench of the signoff run, against -61.1 dB from
+make worth on the schematic core without wire estimates), far inside the specification's -30 dB.
 
 Layout rule slips
 -----------------
@@ -159,6 +159,13 @@ plates to the far x track broke Magic's 1.34 um spacing from capm to other met3,
 met2 and the x tracks run on met1 inside the capacitor quad. Some cascode diffusion lay more than
 15 um from a tap, so a tap strip now crosses the ring above the cascodes. With unequal units the
 gate riser reached only the lowest plate, so each unit has its own riser.
+
+The redraw for the self-biased cascode met these. The two hold capacitors first had bottom plates
+of their own 0.6 um apart (capm.2b, and Magic's capm spacing to other met3), so they now share one
+plate. The cascode gate contacts at the outer columns of a unit lay beyond the end of their poly
+bar, so each bar reaches past its contacts. Where the column metal stops short of an x strap, the
+mcon cuts first ran off the li and off the 5 nm grid, so they are now kept inside the li span and
+centred on the grid. The met3 jumper of the narrow x straps was under the 0.3 um minimum width.
 
 Bias fault read as a crash
 --------------------------
@@ -286,6 +293,50 @@ The whole circuit kept its rows with this core. The sp bench at each of the two 
 18.80 dB, S12 of -58.07 dB and a least mu of 1.028 at tt, and 21.31 dB, -59.36 dB and 1.033 at
 ff_cold. The layout script was returned to the two-row drawing, and the budget stays open in the
 pending list.
+
+Fourth wiring attempt
+---------------------
+
+The core was redrawn for the self-biased cascode, with a diffusion island for every unit, the
+two gate tracks and the two cascode gate tracks swapped at the row centre, and the feed resistors
+and hold capacitors left of the transistors. The first redraw kept two rows, with M1 and M3 in
+units of four fingers on one column grid, so that each x column of the pair runs straight into
+the one above it. It passed DRC, LVS and the neutralization row (``signoff run
+signoff/driver_core.toml``, Cn_eff/Cgd_eff of 0.753, 0.920, 0.911 and 0.617 at tt, ss_cold,
+ss_hot and ff_cold), but its extraction (``signoff extract``, extracted layout) put 74.5 and
+74.0 fF on x_p and x_n. Magic's fringe from the metal and li of every contact column onto the
+diffusion of its neighbours sets that figure, about 1 fF for each finger edge that faces x, so
+narrower x column metal (0.26 um) took it only to 71.6 and 71.1 fF.
+
+The drawing that stayed is a single row, in which M1 and M3 share a 0.3 um x strip (vss, M1, x,
+M3, drain, M3, x, M1, vss, twice a unit, ABBA with dummy islands). Each strip has one contact to
+its met2 strap. The figures below come from Magic with the sign-off tool's extraction commands
+on copies of the script (extracted layout), the last one from ``signoff extract``:
+
+=====================================================================  ==========  ==========
+Step                                                                    x_p (fF)    x_n (fF)
+=====================================================================  ==========  ==========
+straps 0.3 um wide and 1.5 um apart across the middle of the row           26.99       26.02
+straps at the row edges, column metal stopping short of them               26.22       25.25
+islands 0.35 um apart, x tracks in the Cn quad 0.3 um wide                 25.33       24.40
+straps 0.26 um wide and 1.0 um from the diffusion edges                    24.23       23.42
+=====================================================================  ==========  ==========
+
+Of the last figure, about 10.4 fF goes to vss, 4.2 fF to the node's own drain, 1.0 fF to the
+other drain, 2.6 fF to the other x, 3.3 to 3.7 fF to the opposite gate and 0.6 to 0.8 fF to its
+own gate. A copy with the Cn quad cut away gave 21.1 and 20.0 fF, so the quad carries about 5 fF
+and the strips and the straps, which run the whole 98 um of the row, carry the rest. Moving the
+straps further in gave less each time (23.8 and 23.0 fF at 1.6 um), while the source columns lose
+more of their metal, so the budget stays open in the pending list.
+
+Unlike the third attempt, this row keeps Cn_eff/Cgd_eff in the window with the Cn units
+unchanged: 0.708, 0.884, 0.864 and 0.578 at tt, ss_cold, ss_hot and ff_cold (``signoff run
+signoff/driver_core.toml``, extracted layout). The straps near the gate bars add coupling from
+each gate to the opposite x (3.3 and 3.7 fF, inside the 5 fF of the plan), and the gate couples
+1.6 fF to its own drain against 1.95 fF before. The sp bench of the whole circuit
+(``signoff sim signoff/cacao_drive.toml sp --samples 0``, extracted core) gave a gain of
+14.13 dB, S12 of -57.80 dB and a least mu of 1.068 at tt, against 13.78 dB and -55.69 dB with the
+two-row redraw, and 15.08 dB, -56.44 dB and 1.068 at ff_cold.
 
 PAE attempts
 ------------
