@@ -364,12 +364,13 @@ def mim(d, x0, y0, width, length):
 def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     d = Drawing("driver_core")
 
-    # set the heights of the row and tracks
+    # set the heights of the row and tracks, with the strap low enough for the feed resistors
     gate_heights = (-BAR_GAP - BAR - 0.9, -BAR_GAP - BAR - 0.9 - TRACK - TRACK_SPACE)
-    strap_top = gate_heights[1] - TRACK / 2 - 0.4
     x_heights = (FINGER - X_EDGE, X_EDGE)
     cas_low = FINGER + BAR_GAP + BAR + 1.4
     cas_heights = (cas_low, cas_low + TRACK + TRACK_SPACE)
+    resistor_top = cas_low - TRACK / 2 - 0.75
+    strap_top = min(gate_heights[1] - TRACK / 2 - 0.4, resistor_top - 2 * HEAD - FEED_L - 1.2)
     y_drain = {"drain_p": cas_heights[1] + TRACK / 2 + 0.5 + DRAIN / 2}
     y_drain["drain_n"] = y_drain["drain_p"] + DRAIN + 0.4
     ring_top = y_drain["drain_n"] + DRAIN / 2 + 0.8
@@ -458,7 +459,6 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
         d.label("met2", net, area)
 
     # place the feed resistors left of the row, their upper heads under the cascode gate tracks
-    resistor_top = cas_heights[0] - TRACK / 2 - 0.75
     order = sorted(cascodes.nets, key=cascodes.left.get)
     feeds = {net: -3.0 - i * (FEED_SPACE + FEED_W) for i, net in enumerate(order)}
     heads = {}
@@ -510,7 +510,7 @@ def build(cn1_side=CN1_SIDE, cn2_side=CN2_SIDE):
     # tie the shared bottom plate of the hold capacitors to the left side of the ring
     plate = (ring_left, hold_top - HOLD_L - 0.2, hold_right + 0.2, hold_top + 0.2)
     d.box("met3", *plate)
-    d.via("met1", "met3", ring_left, plate[1], ring_left + RING, plate[3])
+    d.via("met1", "met3", ring_left, max(plate[1], strap_top + 0.3), ring_left + RING, plate[3])
 
     # add a tap above the row, for latch-up spacing, joined to the ring on the right
     top = row.y1 + 0.95
@@ -612,33 +612,44 @@ class Quad:
 
 
 def tap_ring(d, ring, strap_top):
-    """p+ tap ring on li and met1. Returns the strap of the bottom side."""
+    """p+ tap ring on li and met1, with a wide strap across it whose top is strap_top. The strap is
+    the bottom side unless the ring reaches further down. Returns the strap."""
     x0, y0, x1, y1 = ring
-    middle = (y0 + strap_top) / 2
+    strap_bottom = max(y0, strap_top - STRAP)
+    middle = (strap_bottom + strap_top) / 2
     sides = [(x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1), (x0, y1 - RING, x1, y1)]
+    rows = [y1 - RING]
+    if strap_bottom > y0:
+        sides.append((x0, y0, x1, y0 + RING))
+        rows.append(y0)
     for box in sides:
         d.box("tap", *box)
         d.box("psdm", box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
         d.box("li", *box)
         d.box("met1", *box)
 
-    # stop the side cuts short of the corners, where the top and bottom rows of cuts run
+    # stop the side cuts short of the corners and of the strap, where rows of cuts run across
+    stretches = [(middle + RING / 2 + 0.3, y1 - RING - 0.3)]
+    if strap_bottom > y0:
+        stretches.append((y0 + RING + 0.3, middle - RING / 2 - 0.3))
     for x in (x0, x1 - RING):
-        area = (x + 0.12, middle + RING / 2 + 0.3, x + RING - 0.12, y1 - RING - 0.3)
+        for low, high in stretches:
+            if high - low > 0.5:
+                d.cuts("licon", x + 0.12, low, x + RING - 0.12, high)
+                d.cuts("mcon", x + 0.12, low, x + RING - 0.12, high)
+    for y in rows:
+        area = (x0 + 0.12, y + 0.12, x1 - 0.12, y + RING - 0.12)
         d.cuts("licon", *area)
         d.cuts("mcon", *area)
-    area = (x0 + 0.12, y1 - RING + 0.12, x1 - 0.12, y1 - 0.12)
-    d.cuts("licon", *area)
-    d.cuts("mcon", *area)
 
-    # lay the bottom side as a tap under a wide strap on met1 and met2
+    # lay a tap under the middle of a wide strap on met1 and met2
     tap = (x0, middle - RING / 2, x1, middle + RING / 2)
     d.box("tap", *tap)
     d.box("psdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
     d.box("li", *tap)
     d.cuts("licon", tap[0] + 0.12, tap[1] + 0.12, tap[2] - 0.12, tap[3] - 0.12)
     d.cuts("mcon", tap[0] + 0.12, tap[1] + 0.12, tap[2] - 0.12, tap[3] - 0.12)
-    strap = (x0, y0, x1, strap_top)
+    strap = (x0, strap_bottom, x1, strap_top)
     d.via("met1", "met2", *strap)
     return strap
 
