@@ -327,7 +327,9 @@ other drain, 2.6 fF to the other x, 3.3 to 3.7 fF to the opposite gate and 0.6 t
 own gate. A copy with the Cn quad cut away gave 21.1 and 20.0 fF, so the quad carries about 5 fF
 and the strips and the straps, which run the whole 98 um of the row, carry the rest. Moving the
 straps further in gave less each time (23.8 and 23.0 fF at 1.6 um), while the source columns lose
-more of their metal, so the budget stays open in the pending list.
+more of their metal. Source and drain columns of 0.6 um, or their metal narrowed to 0.3 um, each
+took about 0.45 fF off at the cost of current density in the column metal. The budget stays open
+in the pending list.
 
 Unlike the third attempt, this row keeps Cn_eff/Cgd_eff in the window with the Cn units
 unchanged: 0.708, 0.884, 0.864 and 0.578 at tt, ss_cold, ss_hot and ff_cold (``signoff run
