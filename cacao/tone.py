@@ -94,11 +94,8 @@ def dbv(peak_volts):
         return float(20 * np.log10(abs(peak_volts) / np.sqrt(2)))
 
 
-def largest_line(time, values, start, stop):
-    """Frequency (Hz) and peak amplitude of the largest spectral line, DC excluded.
-
-    The window is resampled at the median ngspice step and Hann weighted.
-    """
+def window_spectrum(time, values, start, stop):
+    """Bin spacing (Hz) and Hann-weighted peak amplitudes of a window, DC removed."""
     time, values = window_record(time, values, start, stop)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 16:
@@ -110,11 +107,34 @@ def largest_line(time, values, start, stop):
     grid, samples = resample(time, values, start, stop, count)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
     spectrum = np.fft.rfft((samples - samples.mean()) * window)
-    peaks = 2 * abs(spectrum) / window.sum()
+    return 1 / (stop - start), 2 * abs(spectrum) / window.sum()
+
+
+def largest_line(time, values, start, stop):
+    """Frequency (Hz) and peak amplitude of the largest spectral line, DC excluded.
+
+    The window is resampled at the median ngspice step and Hann weighted.
+    """
+    spacing, peaks = window_spectrum(time, values, start, stop)
 
     # Skip bins 0 and 1 because they hold the Hann main lobe of DC.
     line = 2 + int(np.argmax(peaks[2:]))
-    return line / (stop - start), float(peaks[line])
+    return line * spacing, float(peaks[line])
+
+
+def spurious_line(time, values, tone, start, stop, guard=3):
+    """Frequency and peak amplitude of the largest line off DC and off every harmonic of tone.
+
+    Bins within guard of DC or of a harmonic hold that line's Hann skirt and are skipped.
+    """
+    spacing, peaks = window_spectrum(time, values, start, stop)
+    frequency = np.arange(peaks.size) * spacing
+    nearest = np.round(frequency / tone) * tone
+    away = np.abs(frequency - nearest) > guard * spacing
+    if not away.any():
+        raise MeasurementError("no bin lies away from the harmonics")
+    line = int(np.flatnonzero(away)[np.argmax(peaks[away])])
+    return float(frequency[line]), float(peaks[line])
 
 
 def cycle_amplitudes(time, values, frequency, start, count):

@@ -7,7 +7,8 @@ import pytest
 
 from cacao.errors import MeasurementError
 from cacao.records import read_wrdata
-from cacao.tone import cycle_amplitudes, cycle_average, dbm50, dbv, harmonics, largest_line, power_dbm
+from cacao.tone import (cycle_amplitudes, cycle_average, dbm50, dbv, harmonics, largest_line, power_dbm,
+                        spurious_line)
 
 CASES = Path(__file__).resolve().parent / "cases"
 TONE_HZ = 2.44e9
@@ -79,6 +80,23 @@ def test_largest_line():
     assert frequency == pytest.approx(300e6), "line frequency"
     assert dbm50(peak) == pytest.approx(-50.0, abs=0.05), "line power into 50 ohm"
     assert dbv(peak) == pytest.approx(-63.01, abs=0.05), "line RMS voltage"
+
+
+@pytest.mark.parametrize("spur, other", [(1e-3, 3e-4), (3e-4, 1e-3)])
+def test_spurious_line(spur, other):
+    # carrier and its harmonics far above two lines off them, over 195 whole cycles
+    # The step is near the 2 ps of the benches, where the spline adds no lines of its own.
+    time = uneven_time(100e-9, 0.004e-9, seed=4)
+    start, stop = 100e-9 - 195 / TONE_HZ, 100e-9
+    spacing = 1 / (stop - start)
+    first, second = 90 * spacing, 300 * spacing
+    values = (0.5 + np.cos(2 * np.pi * TONE_HZ * time) + 0.2 * np.cos(4 * np.pi * TONE_HZ * time)
+              + spur * np.cos(2 * np.pi * first * time) + other * np.cos(2 * np.pi * second * time))
+    frequency, peak = spurious_line(time, values, TONE_HZ, start, stop)
+    expected = (first, spur) if spur > other else (second, other)
+    print(f"largest line off the harmonics {peak * 1e3:.4f} mV at {frequency / 1e6:.2f} MHz")
+    assert frequency == pytest.approx(expected[0]), "the larger of the two off-harmonic lines"
+    assert peak == pytest.approx(expected[1], rel=0.02), "its amplitude, not the carrier's skirt"
 
 
 def test_reads_wrdata():
