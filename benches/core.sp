@@ -1,12 +1,14 @@
 * Driver core neutralization ratio
 .include circuit/passives.spice
+.include circuit/bias.spice
 
-* supply and bias stand-ins
-* The bias is held at its tt value at every corner. The ratio moves by under
-* 0.3 % between 2.5 and 7 mA, so tracking the current is not needed here.
+* supply and bias generator
+* The bias block sets vb_drv and vcas at the corner's supply and temperature,
+* because x, and with it Cgd of M3 and the junctions on x, moves with vcas.
 vsupply vdd 0 {vdd}
-vgate_bias gate_bias 0 0.843
-vcascode vcas 0 1.208
+iiref 0 iref dc 50u
+vpd pd 0 0
+xbias iref pd vb_cg vb_cs gate_bias vcas vb_det vb_sink vdd 0 0 bias
 
 * core with its transformer into 50 ohm
 xcore gate_p gate_n drain_p drain_n vcas 0 driver_core

@@ -18,7 +18,10 @@ xdut rf_in rf_out vdd vss vss_in vss_out iref pd det det_ref cacao_drive
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rf_out) v(vdd) i(vsupply) v(det) v(det_ref) v(xdut.drain_p) v(xdut.xcore.x_p) v(xdut.vcas)
+save v(rf_out) i(vsupply) v(vdd) v(vss) v(vss_in) v(det) v(det_ref)
+save v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.cas_p) v(xdut.xcore.cas_n)
+save v(xdut.drain_p) v(xdut.drain_n) v(xdut.src) v(xdut.xbalun.out_p) v(xdut.xbalun.out_n) v(xdut.vb_cg)
+save v(xdut.xbalun.g_cs) v(xdut.xdetector.g_rf) v(xdut.xdetector.g_ref) v(xdut.vb_sink)
 
 * sweep state
 * Every vector that the loop carries from level to level is made here, ahead
@@ -63,12 +66,12 @@ while stage lt 4
   let pin_dbm = 0*time + level
   let isupply = -i(vsupply)
   let vsupply = v(vdd)
-  let vds3 = v(xdut.drain_p) - v(xdut.xcore.x_p)
-  let vgd3 = v(xdut.vcas) - v(xdut.drain_p)
   let vdet = v(det)
   let vdet_ref = v(det_ref)
+
+  * add the terminals of every device that carries RF, for the stress figure
   set name = p1db_{$&index}.txt
-  wrdata $name v(rf_out) pin_dbm isupply vsupply vdet vdet_ref vds3 vgd3
+  wrdata $name v(rf_out) pin_dbm isupply vsupply vdet vdet_ref v(vss) v(vss_in) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.cas_p) v(xdut.xcore.cas_n) v(xdut.drain_p) v(xdut.drain_n) v(xdut.src) v(xdut.xbalun.out_p) v(xdut.xbalun.out_n) v(xdut.vb_cg) v(xdut.xbalun.g_cs) v(xdut.xdetector.g_rf) v(xdut.xdetector.g_ref) v(xdut.vb_sink)
 
   * estimate the gain over the last 8 cycles
   * The integrals stand in for meas, whose printed lines would become figures.

@@ -19,7 +19,7 @@ xdut rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref cacao_drive
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rf_out) i(vsupply) @r.xdut.xcoil.rseries[i] v(xdut.xcore.x_p) v(xdut.vcas)
+save v(rf_out) i(vsupply) @r.xdut.xcoil.rseries[i] v(xdut.xcore.x_p) v(xdut.xcore.cas_p)
 tran 2p 43.5n 0 2p
 
 * supply and common-gate currents over the settled cycles
@@ -32,9 +32,9 @@ let supply_ma = supply_avg*1000
 let cg_bias_ma = cg_avg*1000
 print supply_ma cg_bias_ma
 
-* cascode operating point
+* cascode operating point, read on the self-biased gate
 meas tran x_v avg v(xdut.xcore.x_p) from=35n to=43.5n
-meas tran vcas_v avg v(xdut.vcas) from=35n to=43.5n
+meas tran vcas_v avg v(xdut.xcore.cas_p) from=35n to=43.5n
 wrdata tran.txt v(rf_out) isupply
 .endc
 .end

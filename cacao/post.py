@@ -2,6 +2,7 @@
 
 import os
 import sys
+from itertools import combinations
 from pathlib import Path
 from typing import NamedTuple
 
@@ -25,7 +26,28 @@ DEFAULTS = {
 
 FLAGS = ("stable_pass", "det_rising")
 OUTPUT_POINT_DBM = 3.0
-LEVEL_COLUMNS = ("v(rf_out)", "pin_dbm", "isupply", "vsupply", "vdet", "vdet_ref", "vds3", "vgd3")
+
+# drain, gate and source of every device that carries RF, as the p1db bench records them
+STRESSED_DEVICES = {
+    "M1": ("v(xdut.xcore.x_p)", "v(xdut.gate_p)", "v(vss)"),
+    "M2": ("v(xdut.xcore.x_n)", "v(xdut.gate_n)", "v(vss)"),
+    "M3": ("v(xdut.drain_p)", "v(xdut.xcore.cas_p)", "v(xdut.xcore.x_p)"),
+    "M4": ("v(xdut.drain_n)", "v(xdut.xcore.cas_n)", "v(xdut.xcore.x_n)"),
+    "xmcg": ("v(xdut.xbalun.out_p)", "v(xdut.vb_cg)", "v(xdut.src)"),
+    "xmcs": ("v(xdut.xbalun.out_n)", "v(xdut.xbalun.g_cs)", "v(vss_in)"),
+    "xmf": ("vsupply", "v(xdut.xdetector.g_rf)", "vdet"),
+    "xmr": ("vsupply", "v(xdut.xdetector.g_ref)", "vdet_ref"),
+    "xmsf": ("vdet", "v(xdut.vb_sink)", "v(vss)"),
+    "xmsr": ("vdet_ref", "v(xdut.vb_sink)", "v(vss)"),
+}
+TERMINALS = ("d", "g", "s")
+
+# The kit's models hold to 1.95 V across two terminals. Where the corner's
+# supply is higher, static CMOS sees the supply by design, so that is the bound.
+RATED_V = 1.95
+
+LEVEL_COLUMNS = ("v(rf_out)", "pin_dbm", "isupply", "vsupply", "vdet", "vdet_ref") + tuple(
+    sorted({node for terminals in STRESSED_DEVICES.values() for node in terminals} - {"vsupply", "vdet", "vdet_ref"}))
 
 
 class Figures:
@@ -70,6 +92,13 @@ def settings():
     if values["CYCLES"] < 1 or int(values["CYCLES"]) != values["CYCLES"]:
         raise MeasurementError(f"CYCLES={values['CYCLES']:g} is not a positive whole number")
     values["CYCLES"] = int(values["CYCLES"])
+
+    # read the corner's supply, which only the stress bound needs
+    text = os.environ.get("SIGNOFF_VDD", "").strip()
+    try:
+        values["SUPPLY_V"] = float(text) if text else None
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD={text!r} is not a number")
     return values
 
 
@@ -155,11 +184,55 @@ def level_files(folder):
     return numbered_records(folder, "p1db")
 
 
+class Stress(NamedTuple):
+    volts: float
+    device: str
+    terminals: str
+
+
+def device_stress(record, tone, cycles, devices=STRESSED_DEVICES):
+    """Largest voltage across any two terminals of any device, peak over the settled cycles."""
+    time = record["time"]
+    worst = Stress(-1.0, "", "")
+    for device, nodes in devices.items():
+        for (first, first_node), (second, second_node) in combinations(zip(TERMINALS, nodes), 2):
+            peak = cycle_peak(time, record[first_node] - record[second_node], tone, cycles)
+            if peak > worst.volts:
+                worst = Stress(peak, device, f"V{first}{second}")
+    return worst
+
+
+def stress_bound(supply_v):
+    """Largest voltage allowed across two terminals at a corner's supply."""
+    return max(RATED_V, supply_v)
+
+
+def first_crossing(pin, values, bound):
+    """Input power where values first reach bound, interpolated between levels, or None."""
+    above = np.flatnonzero(values >= bound)
+    if above.size == 0:
+        return None
+    upper = int(above[0])
+    if upper == 0:
+        return float(pin[0])
+    lower = upper - 1
+    fraction = (bound - values[lower]) / (values[upper] - values[lower])
+    return float(pin[lower] + fraction * (pin[upper] - pin[lower]))
+
+
+def value_at_input(pin, values, input_dbm):
+    """A per-level column read at an input power, by linear interpolation between levels."""
+    if not pin[0] <= input_dbm <= pin[-1]:
+        raise MeasurementError(f"{input_dbm:.3f} dBm lies outside the drive levels")
+    return float(np.interp(input_dbm, pin, values))
+
+
 def measure_level(path, drive):
     """Figures of one drive level over its settled cycles."""
     record = read_wrdata(path, required=LEVEL_COLUMNS)
     time = record["time"]
     tone, cycles = drive["TONE_HZ"], drive["CYCLES"]
+    stress = device_stress(record, tone, cycles)
 
     pin = record["pin_dbm"]
     if np.ptp(pin) > 1e-6:
@@ -172,8 +245,10 @@ def measure_level(path, drive):
         "pout_dbm": power_dbm(fundamental, drive["LOAD_OHM"]),
         "pdc_mw": 1e3 * cycle_average(time, supply, tone, cycles),
         "det_mv": 1e3 * cycle_average(time, detector, tone, cycles),
-        "vds3_v": cycle_peak(time, record["vds3"], tone, cycles),
-        "vgd3_v": cycle_peak(time, record["vgd3"], tone, cycles),
+        "vds3_v": cycle_peak(time, record["v(xdut.drain_p)"] - record["v(xdut.xcore.x_p)"], tone, cycles),
+        "vgd3_v": cycle_peak(time, record["v(xdut.xcore.cas_p)"] - record["v(xdut.drain_p)"], tone, cycles),
+        "stress_v": stress.volts,
+        "stress_at": f"{stress.terminals} of {stress.device}",
     }
 
 
@@ -188,10 +263,11 @@ def post_p1db(folder, drive):
         level = measure_level(path, drive)
         levels.append(level)
         note(f"p1db: {path.name} pin {level['pin_dbm']:.3f} dBm, pout {level['pout_dbm']:.3f} dBm, "
-             f"pdc {level['pdc_mw']:.3f} mW, det {level['det_mv']:.3f} mV")
-    pin, (pout, pdc, det, vds3, vgd3) = sorted_levels(
+             f"pdc {level['pdc_mw']:.3f} mW, det {level['det_mv']:.3f} mV, "
+             f"stress {level['stress_v']:.3f} V ({level['stress_at']})")
+    pin, (pout, pdc, det, vds3, vgd3, stress) = sorted_levels(
         *[[level[key] for level in levels]
-          for key in ("pin_dbm", "pout_dbm", "pdc_mw", "det_mv", "vds3_v", "vgd3_v")])
+          for key in ("pin_dbm", "pout_dbm", "pdc_mw", "det_mv", "vds3_v", "vgd3_v", "stress_v")])
 
     # find the compression point
     figures.add("gain_ss_db", small_signal_gain(pin, pout))
@@ -200,6 +276,7 @@ def post_p1db(folder, drive):
         figures.add("op1db_dbm", point.output_dbm)
         figures.add("ip1db_dbm", point.input_dbm)
     except MeasurementError as error:
+        point = None
         figures.fail("op1db_dbm and ip1db_dbm", error)
 
     # find the supply power up to 3 dBm
@@ -216,6 +293,30 @@ def post_p1db(folder, drive):
             figures.add(name, value_at_output(pin, pout, column, OUTPUT_POINT_DBM))
         except MeasurementError as error:
             figures.fail(name, error)
+
+    # find the device stress from idle up to 3 dBm and at the 1 dB point
+    try:
+        figures.add("stress_v", largest_up_to_output(pin, pout, stress, OUTPUT_POINT_DBM))
+    except MeasurementError as error:
+        figures.fail("stress_v", error)
+    if point is None:
+        figures.fail("stress_p1db_v", "no 1 dB point")
+    else:
+        figures.add("stress_p1db_v", value_at_input(pin, stress, point.input_dbm))
+
+    # find the input at which the first device reaches its bound
+    if drive["SUPPLY_V"] is None:
+        figures.fail("stress_bound_pin_dbm", "SIGNOFF_VDD is not set, so the corner's bound is unknown")
+    else:
+        bound = stress_bound(drive["SUPPLY_V"])
+        crossing = first_crossing(pin, stress, bound)
+        if crossing is None:
+            figures.omit("stress_bound_pin_dbm",
+                         f"no level reaches {bound:.3f} V (largest {stress.max():.3f} V at {pin[-1]:.3g} dBm)")
+        else:
+            if crossing == pin[0]:
+                note(f"p1db: the lowest level already reaches {bound:.3f} V")
+            figures.add("stress_bound_pin_dbm", crossing)
 
     # check peak cascode stress and detector slope
     figures.add("vds3_peak_v", np.max(vds3))

@@ -13,7 +13,6 @@ xmpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=1
 
 * pfet sources
 xmpdrv vb_drv pmirror vdd vdd sky130_fd_pr__pfet_01v8 w={40*160/50} l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6 $ 160 uA, one 10 um finger of M1 at 3.8 mA/24. Cut from 5.5 mA for PAE, because the 455 ohm load reaches 3 dBm with less swing current
-xmpcas vcas pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.5 ad=15.1 as=15.1 pd=105 ps=105 $ 65 uA sets the diode so that x sits at 0.39 V at tt (tran bench), and charges the decap in about 100 ns
 xmpcg vb_cg pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.5 ad=15.7 as=15.7 pd=109 ps=109 $ 68 uA. A diode-connected finger sits at low Vds, so it needs less than 2 mA/24 to set 2 mA in the common-gate device
 xmpcs vb_cs pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=47.2 ps=47.2 $ 29 uA, trimmed the same way for 2 mA in the common-source device
 xmpdet vb_det pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ 7.5 uA, a quarter of one detector branch
@@ -23,8 +22,12 @@ xmpsink vb_sink pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.7
 xmr1 xrep vb_drv vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of M1
 xmr3 vb_drv vcas xrep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of M3, so xrep tracks x
 
-* cascode gate
-xmcas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest device at the length of M3, so its threshold follows the process
+* cascode level, a divider from vdd
+* vcas follows vdd, so x sits highest where the drains swing highest, and the
+* divider needs no headroom at 1.62 V.
+xmpcas vcas_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ header that cuts the divider in power-down, 17 mV drop at 50 uA
+xrcastop vcas_top vcas vss sky130_fd_pr__res_high_po w=0.5 l=9 $ top leg
+xrcasbot vcas vss vss sky130_fd_pr__res_high_po w=0.5 l=41 $ bottom leg
 
 * balun replicas
 xmrcg vb_cg vb_cg srep_cg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the common-gate device

@@ -10,11 +10,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cacao.post import main
+from cacao.errors import MeasurementError
+from cacao.post import STRESSED_DEVICES, device_stress, main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SETTINGS = ("CACAO_TONE_HZ", "CACAO_PIN_DBM", "CACAO_LOAD_OHM", "CACAO_CYCLES", "CACAO_PD_FALL_NS")
+SETTINGS = ("CACAO_TONE_HZ", "CACAO_PIN_DBM", "CACAO_LOAD_OHM", "CACAO_CYCLES", "CACAO_PD_FALL_NS", "SIGNOFF_VDD")
 
 EXPECTED = {
     "sp": {
@@ -46,6 +47,9 @@ EXPECTED = {
         "det_3dbm_mv": (15.4444, 0.01),
         "vds3_3dbm_v": (1.3235, 0.002),
         "vgd3_3dbm_v": (0.6235, 0.002),
+        "stress_v": (1.5576, 0.002),
+        "stress_p1db_v": (1.8116, 0.002),
+        "stress_bound_pin_dbm": (-0.8399, 0.005),
         "vds3_peak_v": (1.6, 0.005),
         "vgd3_peak_v": (0.9, 0.005),
         "det_rising": (1, 0),
@@ -75,9 +79,10 @@ def parse(stdout):
 
 
 def run_post(bench, folder):
-    """The post as the sign-off tool runs it, in a process of its own."""
+    """The post as the sign-off tool runs it, in a process of its own, at 1.8 V."""
     environment = {name: value for name, value in os.environ.items() if name not in SETTINGS}
     environment["SIGNOFF_DIR"] = str(folder)
+    environment["SIGNOFF_VDD"] = "1.8"
     result = subprocess.run([sys.executable, "-m", "cacao.post", bench], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     return result.returncode, parse(result.stdout), result.stderr
@@ -89,6 +94,8 @@ def run_inline(monkeypatch, capsys):
     def run(bench, folder, **settings):
         for name in SETTINGS:
             monkeypatch.delenv(name, raising=False)
+        settings.setdefault("SIGNOFF_VDD", "1.8")
+        settings = {name: value for name, value in settings.items() if value is not None}
         for name, value in settings.items():
             monkeypatch.setenv(name, value)
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
@@ -144,7 +151,8 @@ def test_p1db_below_output_point(tmp_path, run_inline):
         shutil.copy(CASES / "p1db" / f"p1db_{index}.txt", tmp_path)
     code, figures, messages = run_inline("p1db", tmp_path)
     assert code != 0, "p1db post passed without a 3 dBm point"
-    for name in ("pdc_mw", "pae_pct", "det_3dbm_mv", "vds3_3dbm_v", "op1db_dbm", "ip1db_dbm"):
+    for name in ("pdc_mw", "pae_pct", "det_3dbm_mv", "vds3_3dbm_v", "stress_v", "op1db_dbm", "ip1db_dbm",
+                 "stress_p1db_v"):
         assert name not in figures, f"{name} printed without a 3 dBm point"
     assert "pdc_mw not measured" in messages, messages
 
@@ -164,7 +172,7 @@ def copy_levels(folder, indices):
         shutil.copy(CASES / "p1db" / f"p1db_{index}.txt", folder / f"p1db_{number}.txt")
 
 
-P1DB_OUTPUT_POINT = ("pdc_mw", "pae_pct", "det_3dbm_mv", "vds3_3dbm_v", "vgd3_3dbm_v")
+P1DB_OUTPUT_POINT = ("pdc_mw", "pae_pct", "det_3dbm_mv", "vds3_3dbm_v", "vgd3_3dbm_v", "stress_v")
 
 
 def test_p1db_coarse_step_at_point(tmp_path, run_inline):
@@ -299,3 +307,104 @@ def test_startup_constant_record(tmp_path, run_inline):
     assert figures["quiet_dbm"] == pytest.approx(-230.0, abs=0.01), figures
     assert figures["cm_dbv"] == pytest.approx(-243.01, abs=0.01), figures
     assert "floor" in messages, messages
+
+
+def stress_record(peaks):
+    """A record of every stressed node at 0.5 V, with a tone of the given peak on some nodes."""
+    time = np.linspace(0, 10 / 2.44e9, 2001)
+    nodes = {node for terminals in STRESSED_DEVICES.values() for node in terminals}
+    record = {"time": time}
+    for node in nodes:
+        record[node] = 0.5 + peaks.get(node, 0.0) * np.sin(2 * np.pi * 2.44e9 * time + 0.3)
+    return record
+
+
+@pytest.mark.parametrize("larger, smaller, device", [
+    ("v(xdut.drain_p)", "v(xdut.drain_n)", "M3"),
+    ("v(xdut.drain_n)", "v(xdut.drain_p)", "M4"),
+])
+def test_stress_picks_the_larger_side(larger, smaller, device):
+    print(f"stress: a 1.2 V drain tone against 0.9 V on the other side is read on {device}")
+    stress = device_stress(stress_record({larger: 1.2, smaller: 0.9}), 2.44e9, 8)
+    assert stress.volts == pytest.approx(1.2, abs=1e-3), stress
+    assert stress.device == device, stress
+
+
+@pytest.mark.parametrize("order", [("M1", "xmcg"), ("xmcg", "M1")])
+def test_stress_picks_the_larger_device(order):
+    print(f"stress: devices taken in the order {order}, the balun's 1.7 V peak wins over 1.1 V")
+    devices = {name: STRESSED_DEVICES[name] for name in order}
+    record = stress_record({"v(xdut.gate_p)": 1.1, "v(xdut.xbalun.out_p)": 1.7})
+    stress = device_stress(record, 2.44e9, 8, devices)
+    assert stress.volts == pytest.approx(1.7, abs=1e-3), stress
+    assert (stress.device, stress.terminals) in {("xmcg", "Vdg"), ("xmcg", "Vds")}, stress
+
+
+def test_stress_between_swinging_terminals():
+    print("stress: gate and drain swing in antiphase by 0.6 V each, Vdg peaks at 1.2 V")
+    record = stress_record({"v(xdut.xcore.cas_n)": 0.6, "v(xdut.drain_n)": -0.6})
+    stress = device_stress(record, 2.44e9, 8)
+    assert stress.volts == pytest.approx(1.2, abs=1e-3), stress
+    assert (stress.device, stress.terminals) == ("M4", "Vdg"), stress
+
+
+def relabelled_levels(folder, swaps):
+    """The p1db case with column names exchanged pairwise in every level."""
+    for path in sorted((CASES / "p1db").glob("p1db_*.txt")):
+        lines = path.read_text().splitlines(keepends=True)
+        names = lines[0].split()
+        for first, second in swaps:
+            a, b = names.index(first), names.index(second)
+            names[a], names[b] = names[b], names[a]
+        (folder / path.name).write_text(" " + " ".join(names) + "\n" + "".join(lines[1:]))
+
+
+def test_p1db_stress_sides_swapped(tmp_path, run_inline):
+    print("p1db: with the two sides of the core exchanged, the stress stays and M3 takes the larger swing")
+    sides = [("v(xdut.drain_p)", "v(xdut.drain_n)"), ("v(xdut.xcore.x_p)", "v(xdut.xcore.x_n)"),
+             ("v(xdut.xcore.cas_p)", "v(xdut.xcore.cas_n)"), ("v(xdut.gate_p)", "v(xdut.gate_n)")]
+    relabelled_levels(tmp_path, sides)
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code == 0, messages
+    for name in ("stress_v", "stress_p1db_v", "stress_bound_pin_dbm"):
+        assert figures[name] == pytest.approx(EXPECTED["p1db"][name][0], abs=EXPECTED["p1db"][name][1]), name
+    assert figures["vds3_3dbm_v"] == pytest.approx(1.5576, abs=0.002), figures
+    assert figures["vgd3_3dbm_v"] == pytest.approx(0.7576, abs=0.002), figures
+
+
+def test_p1db_stress_missing_node(tmp_path, run_inline):
+    print("p1db: a level without the cas_n column must fail with no figure")
+    copy_levels(tmp_path, range(11))
+    path = tmp_path / "p1db_5.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(xdut.xcore.cas_n)")
+    rows = [" ".join(value for number, value in enumerate(line.split()) if number != column) for line in lines]
+    path.write_text("\n".join(rows) + "\n")
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code != 0 and not figures, "p1db post accepted a level without cas_n"
+    assert "no column v(xdut.xcore.cas_n)" in messages, messages
+
+
+def test_p1db_stress_bound_at_supply(run_inline):
+    print("p1db: at 1.98 V the bound is the supply, so M4 reaches it later, at -0.336 dBm")
+    code, figures, messages = run_inline("p1db", CASES / "p1db", SIGNOFF_VDD="1.98")
+    assert code == 0, messages
+    assert figures["stress_bound_pin_dbm"] == pytest.approx(-0.3362, abs=0.005), figures
+    assert figures["stress_v"] == pytest.approx(1.5576, abs=0.002), figures
+
+
+def test_p1db_stress_bound_not_reached(tmp_path, run_inline):
+    print("p1db: without the 0 dBm level no device reaches 1.95 V, so the bound's input is left out")
+    copy_levels(tmp_path, [0, 1, 2, 3, 4, 5, 6, 7, 8, 10])
+    code, figures, messages = run_inline("p1db", tmp_path)
+    assert code == 0, messages
+    assert "stress_bound_pin_dbm" not in figures, figures
+    assert "no level reaches 1.950 V" in messages, messages
+
+
+def test_p1db_without_supply(run_inline):
+    print("p1db: with no corner supply the bound is unknown, which must fail")
+    code, figures, messages = run_inline("p1db", CASES / "p1db", SIGNOFF_VDD=None)
+    assert code != 0, "p1db post passed without knowing the corner's supply"
+    assert "stress_bound_pin_dbm" not in figures, figures
+    assert "SIGNOFF_VDD is not set" in messages, messages

@@ -174,7 +174,15 @@ P1DB_DET_MV = [0.1, 8, 12, 15, 19, 28, 45, 55, 65, 90, 50]
 
 
 def make_p1db(folder, rng):
-    """Eleven drive levels with 12 dB small-signal gain and set compression."""
+    """Eleven drive levels with 12 dB small-signal gain and set compression.
+
+    Every device that carries RF sits at fixed node voltages, except that the
+    drains swing with the output. Vds of M3 is 1.1 V plus half the output
+    amplitude and Vgd of M3 is -0.4 V less the same swing. The n side swings
+    harder, so Vds of M4 (1.2 V plus 0.8 of the output amplitude) is the
+    largest stress from 3 dBm output up. Below that one of the detector
+    followers, with 1.5 V across it less the reading, is the largest.
+    """
     target = folder / "p1db"
     target.mkdir(exist_ok=True)
     omega = 2 * np.pi * TONE_HZ
@@ -185,17 +193,34 @@ def make_p1db(folder, rng):
         amplitude = peak_volts(pin + 12 - compression)
         output = envelope * amplitude * (np.cos(omega * time) + 0.02 * np.cos(2 * omega * time))
         current = pdc * 1e-3 / 1.8 * (1 + 0.1 * envelope * np.cos(2 * omega * time + 0.4))
-        swing = 0.5 * envelope * amplitude * np.cos(omega * time + np.pi)
+        swing = envelope * amplitude * np.cos(omega * time + np.pi)
+        steady = np.ones_like(time)
         write_wrdata(target / f"p1db_{index}.txt", {
             "time": time,
             "v(rf_out)": output,
             "pin_dbm": np.full_like(time, pin),
             "isupply": current,
-            "vsupply": np.full_like(time, 1.8),
+            "vsupply": 1.8 * steady,
             "vdet": 0.3 + det * 1e-3 + 0.002 * envelope * np.cos(2 * omega * time),
-            "vdet_ref": np.full_like(time, 0.3),
-            "vds3": 1.1 + swing,
-            "vgd3": -0.4 - swing,
+            "vdet_ref": 0.3 * steady,
+            "v(vss)": 0.0 * steady,
+            "v(vss_in)": 0.0 * steady,
+            "v(xdut.gate_p)": 0.8 * steady,
+            "v(xdut.gate_n)": 0.8 * steady,
+            "v(xdut.xcore.x_p)": 0.7 * steady,
+            "v(xdut.xcore.x_n)": 0.6 * steady,
+            "v(xdut.xcore.cas_p)": 1.4 * steady,
+            "v(xdut.xcore.cas_n)": 1.4 * steady,
+            "v(xdut.drain_p)": 1.8 + 0.5 * swing,
+            "v(xdut.drain_n)": 1.8 - 0.8 * swing,
+            "v(xdut.src)": 0.0 * steady,
+            "v(xdut.xbalun.out_p)": 1.3 * steady,
+            "v(xdut.xbalun.out_n)": 1.25 * steady,
+            "v(xdut.vb_cg)": 0.9 * steady,
+            "v(xdut.xbalun.g_cs)": 0.8 * steady,
+            "v(xdut.xdetector.g_rf)": 0.85 * steady,
+            "v(xdut.xdetector.g_ref)": 0.85 * steady,
+            "v(xdut.vb_sink)": 0.75 * steady,
         })
 
 
