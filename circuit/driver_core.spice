@@ -14,10 +14,10 @@ xm4 drain_n cas_n x_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=96 as=14
 * Each gate is fed from vcas through a large resistor and held by a MIM, so it
 * follows a fraction of its own drain's swing through Cgd of the cascode. That
 * keeps Vds of M3 and M4 within the rated range at the rated output.
-xrcasp vcas cas_p vss sky130_fd_pr__res_high_po w=0.5 l=5.6 $ trial 5.5 kohm feed
-xrcasn vcas cas_n vss sky130_fd_pr__res_high_po w=0.5 l=5.6 $ matches xrcasp
-xccasp cas_p vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ trial 0.35 pF hold
-xccasn cas_n vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ matches xccasp
+xrcasp vcas cas_p vss sky130_fd_pr__res_high_po w=0.5 l=2 $ trial 5.5 kohm feed
+xrcasn vcas cas_n vss sky130_fd_pr__res_high_po w=0.5 l=2 $ matches xrcasp
+xccasp cas_p vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ trial 0.35 pF hold
+xccasn cas_n vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ matches xccasp
 
 * cross-coupled neutralization, two units each on the diagonals of a quad
 xcn1a gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22.6 fF unit, two give Cn1 at 0.75 of Cgd_eff at tt with the drawn wiring
