@@ -23,13 +23,14 @@ xdut rf_in rf_out vdd vss vss_in vss_out iref pd vdet vdet_ref cacao_drive
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rf_out) v(envelope) i(vsupply) v(xdut.drain_p) v(xdut.xcore.x_p)
+save v(rf_out) v(envelope) i(vsupply) v(xdut.drain_p) v(xdut.xcore.x_p) v(xdut.xcore.cas_p)
 tran 2p 275.5n 0 2p
 
 * write the record
 let envelope = v(envelope)
 let isupply = -i(vsupply)
 let vds3 = v(xdut.drain_p) - v(xdut.xcore.x_p)
-wrdata overdrive.txt v(rf_out) envelope isupply vds3
+let vgd3 = v(xdut.xcore.cas_p) - v(xdut.drain_p)
+wrdata overdrive.txt v(rf_out) envelope isupply vds3 vgd3
 .endc
 .end

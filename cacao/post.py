@@ -354,7 +354,7 @@ def overdrive_edges(path, time, envelope):
 def post_overdrive(folder, drive):
     figures = Figures()
     path = folder / "overdrive.txt"
-    record = read_wrdata(path, required=["v(rf_out)", "envelope", "isupply", "vds3"])
+    record = read_wrdata(path, required=["v(rf_out)", "envelope", "isupply", "vds3", "vgd3"])
     time, output, current = record["time"], record["v(rf_out)"], record["isupply"]
     tone, cycles, load = drive["TONE_HZ"], drive["CYCLES"], drive["LOAD_OHM"]
     span = cycles / tone
@@ -375,6 +375,7 @@ def post_overdrive(folder, drive):
     figures.add("pout_overdrive_dbm", power_dbm(np.mean(during), load))
     stretch = (time >= edges.rise_start) & (time <= edges.fall_end)
     figures.add("vds3_overdrive_peak_v", np.max(record["vds3"][stretch]))
+    figures.add("vgd3_overdrive_peak_v", np.max(abs(record["vgd3"][stretch])))
 
     # time the recovery of the small tone
     count = int(np.floor((time[-1] - edges.fall_end) * tone - 1e-6))

@@ -65,6 +65,7 @@ EXPECTED = {
         "idd_overdrive_ma": (36.0, 0.01),
         "pout_overdrive_dbm": (12.2789, 0.005),
         "vds3_overdrive_peak_v": (4.5, 0.01),
+        "vgd3_overdrive_peak_v": (3.2, 0.01),
         "recovery_ns": (17 / 2.44, 0.01),
     },
 }

@@ -253,9 +253,14 @@ def make_overdrive(folder, rng):
     vds3 = 1.5 + 3.0 * amplitude / 1.3 * np.sin(omega * time + 0.3)
     vds3 = vds3 + 4.0 * np.exp(-((time - fall - 3 * PERIOD) / (0.2 * PERIOD)) ** 2)
 
+    # cascode gate to drain, -3.2 V at its peak in the overdrive, with a larger spike before it
+    vgd3 = -0.7 - 2.5 * amplitude / 1.3 * np.sin(omega * time + 0.3)
+    vgd3 = vgd3 - 5.0 * np.exp(-((time - rise + 4 * PERIOD) / (0.2 * PERIOD)) ** 2)
+
     (folder / "overdrive").mkdir(exist_ok=True)
     write_wrdata(folder / "overdrive" / "overdrive.txt",
-                 {"time": time, "v(rf_out)": output, "envelope": envelope, "isupply": current, "vds3": vds3})
+                 {"time": time, "v(rf_out)": output, "envelope": envelope, "isupply": current, "vds3": vds3,
+                  "vgd3": vgd3})
 
 
 def make_startup(folder, rng):
