@@ -452,3 +452,71 @@ and the 1 dB points moved to within 0.2 to 0.7 dB, all above the transistors'. T
 the levels within 3 dB of compression, and the signoff run then read gain_error_db as 0.03, 0.17,
 0.14 and 0.07 dB. The model still answers over the whole sweep, and the RMS fit errors that the
 bench prints cover every level, so they show the misfit of the tail.
+
+Cascodes beyond the rated range
+-------------------------------
+
+The drawn core of the first full sign-off put 2.17, 2.17, 1.99 and 2.36 V across M3 at 3 dBm
+output (tt, ss_cold, ss_hot, ff_cold), above the 1.95 V to which the kit's nfet_01v8 model holds.
+The p1db bench now prints stress_v, the largest voltage across two terminals of any device that
+carries RF from idle up to 3 dBm output, and the rows stress and stress_ff hold it. Every try
+below ran the p1db bench on the schematic (``signoff sim signoff/cacao_drive.toml p1db --corner
+CORNER --samples 0 --schematic --out build/run/FOLDER``), and x is the idle level of the
+internal node at tt, ss_cold, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try (folder)
+     - x (V)
+     - stress_v (V)
+     - OP1dB (dBm)
+     - PAE at tt (%)
+   * - Gates fed through 4.4 kohm and held by 0.35 pF, vcas from the pfet source and diode
+       (base_p1db_tt)
+     - 0.39 at tt
+     - 1.87 at tt (Vds of M3)
+     - 3.41 at tt
+     - 7.83
+   * - vcas from a divider at 0.79 of vdd, 0.35 pF holds (div1_p1db)
+     - 0.57, 0.37, 0.42, 0.73
+     - 1.74 and 1.68 at ss_cold and ss_hot
+     - 3.88 and 3.50 at ss_cold and ss_hot
+     -
+   * - Divider at 0.81 of vdd, 0.7 pF holds (v2_p1db)
+     - 0.60, 0.40, 0.45, 0.76
+     - 1.72, 1.78, 1.71, 1.82
+     - 5.75 and 5.10 at ss_cold and ss_hot
+     - 7.94
+   * - Divider at 0.82 of vdd, 1.0 pF holds behind 3.4 kohm (v3_p1db)
+     - 0.62 and 0.42 at tt and ss_cold
+     - 1.72 and 1.78 at tt and ss_cold
+     - 6.21 at ss_cold
+     - 8.00
+   * - Divider at 0.82 of vdd, 1.4 pF holds behind 2.0 kohm, kept (v4_p1db)
+     - 0.63, 0.42, 0.47, 0.79
+     - 1.74, 1.80, 1.72, 1.82
+     - 6.35 and 5.74 at ss_cold and ss_hot
+     - 8.03
+   * - A diode at the foot of the divider, vcas = Vd + 0.58 (vdd - Vd) (d1_p1db, on a copy)
+     - 0.55 and 0.68 at tt and ff_cold
+     - 1.82 and 1.86 at tt and ff_cold
+     - 7.18 at tt
+     - 8.02
+
+With the plan's trial holds of 0.35 pF the gate followed 0.14 of its drain, and at the current
+peak x fell with it, to 0.16 V at ss_cold near the 1 dB point, which put M1 in triode and cost
+about 2 dB of OP1dB at ss. A larger hold follows less (0.04 to 0.05 of the drain at 1.4 pF), and
+the stress is then held by the level of x itself. The divider puts vcas at 0.82 of vdd, so x is
+highest at ff_cold, where the drains swing highest, and lowest at 1.62 V, where M1 needs the
+headroom. The kept design leaves at least 0.15 V to the bound at every corner. The largest stress
+is Vds of M3 at tt, ss_cold and ss_hot and Vds of the balun's common-source device (xmcs) at
+ff_cold, where M3 reaches 1.73 V.
+
+The replica follows x less well at ff_cold, because x (0.79 V) lies above vb_drv (0.77 V). xmr3
+then has 0.08 V across it, in triode, and xrep sits 0.10 V below x, so the pair carries 4.03 mA a
+side at ff_cold against 3.92 mA with the pfet source and diode (operating point of the whole
+circuit on the package). At tt it carries 3.81 mA, as before. The diode at the foot of the
+divider took x at ff_cold down to 0.68 V and the pair to 3.99 mA, but cost 0.08 V of stress at tt
+and 0.04 V at ff_cold, so it was not kept. The drawn core adds wiring that the schematic lacks,
+so the stress rows must be judged again on the extracted core.
