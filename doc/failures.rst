@@ -16,6 +16,7 @@ that of M3 with temperature. The tran bench of the sign-off run reads x at 0.36 
 ss_cold, 0.44 V at ss_hot and 0.30 V at ff_cold, so the 0.35 to 0.40 V window of the headroom
 budget holds at tt and ss_cold only. This is open, and no row of the specification misses
 because of it in the runs so far.
+The diode has since given way to a divider from vdd (see Cascodes beyond the rated range).
 
 Detector reference at the wrong level
 -------------------------------------
