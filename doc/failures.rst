@@ -522,8 +522,9 @@ divider took x at ff_cold down to 0.68 V and the pair to 3.99 mA, but cost 0.08 
 and 0.04 V at ff_cold, so it was not kept. The drawn core adds wiring that the schematic lacks,
 so the stress rows must be judged again on the extracted core.
 
-The cascode gates are no longer AC grounds, so the common-mode loop was run again (``make
-cmloop`` benches on the schematic, folders v4_cmloop). Its largest loop gain is -15.7, -14.9 and
+The cascode gates are no longer AC grounds, so the common-mode loop was run again on the
+schematic (``signoff sim signoff/cacao_drive.toml cmloop --corner CORNER --samples 0
+--schematic``, folders v4_cmloop_CORNER). Its largest loop gain is -15.7, -14.9 and
 -13.2 dB at tt, ss_cold and ff_cold, with 15.5 dB or more of gain margin, against -15.8, -15.0
 and -14.0 dB with the fixed cascode gate (extracted core). The least drain common-mode
 resistance at ff_cold is -2.7 ohm at 2.48 GHz.
