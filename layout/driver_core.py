@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # cascode gate feed and hold, the sizes of xrcasp, xrcasn, xccasp and xccasn in the schematic
 FEED_W = 0.5
-FEED_L = 5.6
-HOLD_W = 13.0
-HOLD_L = 13.0
+FEED_L = 2.0
+HOLD_W = 26.5
+HOLD_L = 26.5
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
