@@ -7,7 +7,7 @@ BENCHES := sp core tran startup pddrive p1db model
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tools typical test pytest layout signoff worth overdrive crossings cmloop offset noise plots lock clean
+.PHONY: setup tools typical test pytest layout signoff worth overdrive crossings cmloop offset noise vswr plots lock clean
 
 # Python packages the measurements import
 setup: tools
@@ -100,6 +100,11 @@ noise: setup layout
 	  echo "== $$command"; \
 	  $$command --out build/charac/noise/$$corner || exit 1; \
 	done
+
+# Stress and spurious lines into a 2:1 mismatch at eight phases, 3 dBm drive
+vswr: setup layout
+	signoff sim signoff/cacao_drive.toml vswr --corner tt,ff_cold --samples 0 \
+	  --at load_phase=0,45,90,135,180,225,270,315 --out build/charac/vswr
 
 # Datasheet plots and tables from the last whole signoff run
 plots: setup layout

@@ -33,27 +33,27 @@ def load_power_dbm(peak_volts, impedance):
     return float(10 * np.log10(watts / 1e-3))
 
 
-def post_vswr(folder, supply_v):
+def post_vswr(folder, supply_v, settle_s=SETTLE_S, cycles=CYCLES):
     figures = Figures()
     path = folder / "vswr.txt"
     record = read_wrdata(path, required=LEVEL_COLUMNS + ("load_r", "load_l"))
     time = record["time"]
-    if time[-1] - CYCLES / TONE_HZ < SETTLE_S:
-        raise MeasurementError(f"{path}: record of {time[-1] * 1e9:.4g} ns leaves no {CYCLES} settled cycles")
+    if time[-1] - cycles / TONE_HZ < settle_s:
+        raise MeasurementError(f"{path}: record of {time[-1] * 1e9:.4g} ns leaves no {cycles} settled cycles")
 
     # load as simulated
     impedance = load_impedance(record["load_r"][-1], record["load_l"][-1])
     gamma = reflection(impedance)
-    note(f"vswr: {path}, load {impedance.real:.2f}{impedance.imag:+.2f}j ohm, last {CYCLES} cycles")
+    note(f"vswr: {path}, load {impedance.real:.2f}{impedance.imag:+.2f}j ohm, last {cycles} cycles")
     figures.add("load_vswr", (1 + abs(gamma)) / (1 - abs(gamma)))
     figures.add("load_phase_deg", round(float(np.degrees(np.angle(gamma))), 3) % 360)
 
     # output into the load
-    fundamental = harmonics(time, record["v(rf_out)"], TONE_HZ, CYCLES, order=1)[1]
+    fundamental = harmonics(time, record["v(rf_out)"], TONE_HZ, cycles, order=1)[1]
     figures.add("pout_load_dbm", load_power_dbm(fundamental, impedance))
 
     # stress over the settled cycles
-    stress = device_stress(record, TONE_HZ, CYCLES)
+    stress = device_stress(record, TONE_HZ, cycles)
     note(f"vswr: largest stress {stress.volts:.3f} V, {stress.terminals} of {stress.device}")
     figures.add("stress_v", stress.volts)
     if supply_v is not None:
@@ -61,7 +61,7 @@ def post_vswr(folder, supply_v):
 
     # largest line off the harmonics, over whole cycles so the harmonics sit on bins
     stop = time[-1]
-    start = stop - CYCLES / TONE_HZ
+    start = stop - cycles / TONE_HZ
     frequency, peak = spurious_line(time, record["v(rf_out)"], TONE_HZ, start, stop)
     note(f"vswr: largest line off the harmonics at {frequency / 1e6:.4g} MHz")
     with np.errstate(divide="ignore"):

@@ -224,6 +224,54 @@ def make_p1db(folder, rng):
         })
 
 
+def make_vswr(folder, rng):
+    """Output of 0.5 V peak into 40 - 30j ohm, 24 cycles after 4 of settling, with a -40 dBc line.
+
+    The load is the bench's series R, L and 1 pF, at a reflection of 1/3 and -90 degrees. Vds of
+    M3 is 1.2 V plus 0.9 of the output amplitude and leads every other stress. The extra line sits
+    on the 9th bin of the last 24 cycles, at 0.375 of the carrier.
+    """
+    target = folder / "vswr"
+    target.mkdir(exist_ok=True)
+    omega = 2 * np.pi * TONE_HZ
+    time = uneven_time(rng, 28 * PERIOD, PERIOD / 16)
+    output = 0.5 * np.cos(omega * time) + 0.005 * np.cos(0.375 * omega * time)
+    steady = np.ones_like(time)
+    columns = {
+        "time": time,
+        "v(rf_out)": output,
+        "load_r": 40.0 * steady,
+        "load_l": (-30.0 + 1 / (omega * 1e-12)) / omega * steady,
+        "pin_dbm": -12.0 * steady,
+        "isupply": 0.013 * steady,
+        "vsupply": 1.8 * steady,
+        "vdet": 0.4 * steady,
+        "vdet_ref": 0.3 * steady,
+        "v(vss)": 0.0 * steady,
+        "v(vss_in)": 0.0 * steady,
+        "v(xdut.gate_p)": 0.8 * steady,
+        "v(xdut.gate_n)": 0.8 * steady,
+        "v(xdut.xcore.x_p)": 0.6 * steady,
+        "v(xdut.xcore.x_n)": 0.6 * steady,
+        "v(xdut.xcore.cas_p)": 1.4 * steady,
+        "v(xdut.xcore.cas_n)": 1.4 * steady,
+        "v(xdut.drain_p)": 1.8 + 0.9 * output,
+        "v(xdut.drain_n)": 1.8 - 0.5 * output,
+        "v(xdut.src)": 0.0 * steady,
+        "v(xdut.xbalun.out_p)": 1.3 * steady,
+        "v(xdut.xbalun.out_n)": 1.3 * steady,
+        "v(xdut.vb_cg)": 0.9 * steady,
+        "v(xdut.xbalun.g_cs)": 0.8 * steady,
+        "v(xdut.xdetector.g_rf)": 0.85 * steady,
+        "v(xdut.xdetector.g_ref)": 0.85 * steady,
+        "v(xdut.vb_sink)": 0.75 * steady,
+    }
+    write_wrdata(target / "vswr.txt", columns)
+    (target / "no_load").mkdir(exist_ok=True)
+    write_wrdata(target / "no_load" / "vswr.txt", {name: values[:20] for name, values in columns.items()
+                                                   if name != "load_l"})
+
+
 # Amplitude steps of the small tone after the overdrive, in dB, one per cycle.
 # The last one beyond 0.1 dB is cycle 16, so the tone is back after 17 cycles.
 RECOVERY_STEPS_DB = [-3.0] * 5 + [-1.0] * 5 + [-0.3] * 5 + [0.05, -0.2] + [0.03, -0.03] * 11 + [0.03]
@@ -349,6 +397,7 @@ def main(arguments):
     make_p1db(folder, np.random.default_rng(2441))
     make_startup(folder, np.random.default_rng(2442))
     make_overdrive(folder, np.random.default_rng(2443))
+    make_vswr(folder, np.random.default_rng(2444))
     make_noise(folder)
     print("done")
 
