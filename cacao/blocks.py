@@ -107,3 +107,20 @@ def read_sweep(folder, stem, drive, response, tone_hz, cycles, levels):
         amplitude.append(abs(drive_phasor))
         transfer.append(response_phasor / drive_phasor)
     return np.array(amplitude), np.array(transfer)
+
+
+def read_tones(folder, stem, columns, tone_hz, cycles, levels):
+    """The complex tone of each named column in every level of a sweep, one array a column.
+
+    Tones are fundamentals over the last whole cycles of each record. The
+    number of levels must be exactly that of the bench.
+    """
+    paths = numbered_records(folder, stem)
+    if len(paths) != levels:
+        raise MeasurementError(f"{folder}: {len(paths)} {stem} records, the bench runs {levels}")
+    tones = {column: [] for column in columns}
+    for path in paths:
+        record = read_wrdata(path, required=columns)
+        for column in columns:
+            tones[column].append(harmonics(record["time"], record[column], tone_hz, cycles, order=1)[1])
+    return [np.array(tones[column]) for column in columns]

@@ -3,7 +3,7 @@
 from typing import NamedTuple
 
 import numpy as np
-from scipy import optimize
+from scipy import interpolate, optimize
 
 from .errors import MeasurementError
 from .modulation import finite_array, positive_count, positive_number
@@ -19,6 +19,15 @@ KNEE_RANGE = 1e3
 SMOOTHNESS_RANGE = (0.1, 50.0)
 SMOOTHNESS_STARTS = (0.5, 1.0, 2.0, 4.0)
 SCALED_BETA_LARGEST = 1e6
+
+# rules of a compression table
+KNEE_START_DB = 0.1
+KNEE_STEP_DB = 1.0
+STEP_TOLERANCE_DB = 1e-3
+
+# search for a compression depth on the model curve
+DEPTH_GRID_DB = 0.1
+DEPTH_START_DBM = -40.0
 
 
 def rapp_gain_db(amplitude, a0, p):
@@ -208,6 +217,120 @@ def fit_compression(amplitude, transfer, small_levels=1, deepest_db=None):
     )
 
 
+class CompressionTable:
+    """Normalized complex gain c(A) of one block, held as a table over its swept amplitudes A (V peak).
+
+    Gain in dB and phase in radians are interpolated against ln A with
+    shape-preserving cubics (PCHIP), so the table passes through every
+    level and neither overshoots nor undershoots between two of them. Below
+    the lowest level the gain and phase are those of the lowest level,
+    which is the small-signal reference. The table refuses an amplitude
+    beyond its largest level.
+    """
+
+    def __init__(self, amplitude, gain_db, phase, small_signal=1 + 0j):
+        amplitude = finite_array(amplitude, "table amplitude", float)
+        gain_db = finite_array(gain_db, "table gain", float)
+        phase = finite_array(phase, "table phase", float)
+        if not amplitude.shape == gain_db.shape == phase.shape:
+            raise MeasurementError(
+                f"table of {amplitude.size} amplitudes, {gain_db.size} gains and {phase.size} phases")
+        if amplitude.size < LEAST_LEVELS:
+            raise MeasurementError(f"table of {amplitude.size} levels, at least {LEAST_LEVELS} needed")
+        if np.any(amplitude <= 0):
+            raise MeasurementError("a table amplitude is not positive")
+        if np.any(np.diff(amplitude) <= 0):
+            raise MeasurementError("table amplitudes must rise from level to level")
+
+        self.amplitude = amplitude.copy()
+        self.gain_db = gain_db.copy()
+        self.phase = phase.copy()
+        self.limit = float(amplitude[-1])
+        self.small_signal = complex(small_signal)
+        self.largest_compression_db = float(-np.min(gain_db))
+        self._gain = interpolate.PchipInterpolator(np.log(amplitude), gain_db, extrapolate=False)
+        self._phase = interpolate.PchipInterpolator(np.log(amplitude), phase, extrapolate=False)
+
+    def __call__(self, amplitude):
+        amplitude = finite_array(amplitude, "drive amplitude", float, dimensions=None)
+        if np.any(amplitude < 0):
+            raise MeasurementError("a drive amplitude is negative")
+        largest = float(np.max(amplitude))
+        if largest > self.limit * (1 + AMPLITUDE_TOLERANCE):
+            raise MeasurementError(
+                f"drive amplitude {largest:.6g} V lies beyond the table, which ends at {self.limit:.6g} V")
+
+        # hold the lowest level below it and the top level within the tolerance
+        logarithm = np.log(np.clip(amplitude, self.amplitude[0], self.limit))
+        gain = 10 ** (self._gain(logarithm) / 20)
+        return (gain * np.exp(1j * self._phase(logarithm)))[()]
+
+
+def table_compression(amplitude, transfer, small_levels=1):
+    """Compression table of a block's drive sweep, normalized like fit_compression."""
+    amplitude, transfer, small_levels = checked_sweep(amplitude, transfer, small_levels)
+    small_signal = complex(np.mean(transfer[:small_levels]))
+    normalized = transfer / small_signal
+    return CompressionTable(amplitude, 20 * np.log10(np.abs(normalized)), np.unwrap(np.angle(normalized)),
+                            small_signal=small_signal)
+
+
+def check_knee_steps(amplitude, gain_db, largest_step_db=KNEE_STEP_DB, knee_db=KNEE_START_DB):
+    """Refuse a sweep whose drive steps by more than largest_step_db through its knee.
+
+    The knee starts at the first level compressed by knee_db, and every step
+    up to it and beyond must stay within largest_step_db of drive.
+    """
+    amplitude = finite_array(amplitude, "drive amplitude", float, least=2)
+    gain_db = finite_array(gain_db, "gain", float, least=2)
+    if amplitude.shape != gain_db.shape:
+        raise MeasurementError(f"{gain_db.size} gains for {amplitude.size} drive amplitudes")
+    if np.any(amplitude <= 0) or np.any(np.diff(amplitude) <= 0):
+        raise MeasurementError("drive amplitudes must be positive and rise from level to level")
+
+    compressed = np.flatnonzero(-gain_db >= knee_db)
+    if compressed.size == 0:
+        raise MeasurementError(f"the sweep never compresses by {knee_db:g} dB, so it has no knee")
+    first = max(int(compressed[0]), 1)
+    steps = 20 * np.log10(amplitude[first:] / amplitude[first - 1:-1])
+    widest = int(np.argmax(steps))
+    if steps[widest] > largest_step_db + STEP_TOLERANCE_DB:
+        raise MeasurementError(
+            f"the drive steps by {steps[widest]:.3f} dB through the knee (level {first + widest}), "
+            f"at most {largest_step_db:g} dB")
+
+
+class ChainTables(NamedTuple):
+    balun: CompressionTable
+    core: CompressionTable
+    compression_db: np.ndarray
+
+
+def chain_tables(source, gate, output, small_levels=1):
+    """Balun and core tables from a sweep of the two blocks in a chain.
+
+    source, gate and output are the complex tones of each level: the open
+    circuit source voltage, the differential gate voltage and the output.
+    The balun's table runs over the source amplitude and the core's over
+    the gate amplitude that the balun itself delivered. The drive must step
+    by at most KNEE_STEP_DB through the knee of the chain's compression.
+    """
+    source = finite_array(source, "source tones", complex)
+    gate = finite_array(gate, "gate tones", complex)
+    output = finite_array(output, "output tones", complex)
+    if not source.shape == gate.shape == output.shape:
+        raise MeasurementError(f"{source.size} source, {gate.size} gate and {output.size} output tones")
+    if np.any(source == 0) or np.any(gate == 0):
+        raise MeasurementError("a source or gate tone is zero")
+
+    balun = table_compression(np.abs(source), gate / source, small_levels)
+    core = table_compression(np.abs(gate), output / gate, small_levels)
+    through = output / source
+    compression = -20 * np.log10(np.abs(through / np.mean(through[:small_levels])))
+    check_knee_steps(np.abs(source), -compression)
+    return ChainTables(balun, core, compression)
+
+
 class Curve(NamedTuple):
     pin_dbm: np.ndarray
     pout_dbm: np.ndarray
@@ -319,6 +442,25 @@ class DriverModel:
         # the output rises with the drive, so a point far down in the linear range brackets the root
         low = min(high, target - self.gain_ss_db) - 40.0
         return float(optimize.brentq(lambda pin: float(self.pout_dbm(pin)) - target, low, high,
+                                     xtol=1e-9, rtol=1e-12, maxiter=200))
+
+    def compression_db(self, pin_dbm):
+        return self.gain_ss_db - self.gain_db(pin_dbm)
+
+    def drive_for_compression(self, depth_db):
+        """Lowest available input power (dBm) at which the gain has fallen by depth_db."""
+        depth_db = positive_number(depth_db, "compression depth")
+        high = self.drive_limit_dbm
+        grid = np.append(np.arange(min(DEPTH_START_DBM, high), high, DEPTH_GRID_DB), high)
+        beyond = np.flatnonzero(self.compression_db(grid) >= depth_db)
+        if beyond.size == 0:
+            raise MeasurementError(
+                f"the model compresses by at most {float(np.max(self.compression_db(grid))):.3f} dB "
+                f"within its sweeps ({high:.3f} dBm input), not {depth_db:g} dB")
+        if beyond[0] == 0:
+            raise MeasurementError(f"the model is compressed by {depth_db:g} dB already at {grid[0]:.3f} dBm")
+        low, top = grid[beyond[0] - 1], grid[beyond[0]]
+        return float(optimize.brentq(lambda pin: float(self.compression_db(pin)) - depth_db, low, top,
                                      xtol=1e-9, rtol=1e-12, maxiter=200))
 
     def curve(self, pin_dbm_grid):

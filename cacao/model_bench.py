@@ -4,13 +4,14 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .blocks import read_block_network, read_sweep
+from .blocks import read_block_network, read_tones
 from .compression import compression_point
-from .envelope import DriverModel, fit_compression
+from .envelope import DriverModel, chain_tables, fit_compression
 from .errors import MeasurementError
 from .modulation import qam_regrowth
 from .network import compose
@@ -28,6 +29,12 @@ CURVE_START_DBM = -40.0
 
 # levels within this compression enter the fits
 FIT_DEEPEST_DB = 3.0
+
+# compression at which the whole circuit is also run
+KNEE_DEPTH_DB = 1.0
+
+# whole-circuit runs at once, each on one thread
+WHOLE_RUNS_AT_ONCE = 2
 
 INPUT_PORTS = ["rf_in", "gate_p", "gate_n", "vcas", "vdd", "vss", "vss_in"]
 OUTPUT_PORTS = ["gate_p", "gate_n", "vcas", "vdd", "vss", "vss_out", "rf_out"]
@@ -64,11 +71,12 @@ def environment(name):
 
 def prepare(folder):
     """Settings, models and netlists that every deck of the bench reads."""
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise MeasurementError(f"{path}: file not found")
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     (folder / "models.spice").write_text(f".include {header}\n.include {netlist}\n")
 
@@ -116,13 +124,52 @@ def operating_point(folder):
     return values
 
 
-def transistor_gain(folder, pin_dbm):
-    """Gain of the whole circuit on the package at one drive, in transient."""
-    (folder / "drive.spice").write_text(f".param pin_dbm={pin_dbm:.9g}\n")
-    simulate(folder, "whole")
-    record = read_wrdata(folder / "whole.txt", required=["v(rf_out)"])
-    output = harmonics(record["time"], record["v(rf_out)"], TONE_HZ, CYCLES, order=1)[1]
-    return power_dbm(output) - pin_dbm, power_dbm(output)
+class WholeRun:
+    """One whole-circuit transient at an available input power, in a folder of its own."""
+
+    def __init__(self, folder, name, pin_dbm):
+        self.folder = folder / f"whole_{name}"
+        self.name = name
+        self.pin_dbm = float(pin_dbm)
+
+    def run(self):
+        prepare(self.folder)
+        (self.folder / "drive.spice").write_text(f".param pin_dbm={self.pin_dbm:.9g}\n")
+        simulate(self.folder, "whole")
+        record = read_wrdata(self.folder / "whole.txt", required=["v(sig)", "v(rf_out)"])
+        source = harmonics(record["time"], record["v(sig)"], TONE_HZ, CYCLES, order=1)[1]
+        output = harmonics(record["time"], record["v(rf_out)"], TONE_HZ, CYCLES, order=1)[1]
+        if source == 0:
+            raise MeasurementError(f"whole_{self.name}: no drive at {TONE_HZ / 1e9:g} GHz")
+        return output / source
+
+
+def small_signal_transfer(folder):
+    """Output per volt of open-circuit source for the whole circuit, from an .ac run at the carrier."""
+    folder = folder / "whole_ac"
+    prepare(folder)
+    text = simulate(folder, "whole_ac")
+    parts = []
+    for name in ("transfer_real", "transfer_imag"):
+        match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if match is None:
+            raise MeasurementError(f"whole_ac: {name} was not printed")
+        parts.append(float(match.group(1)))
+    return complex(*parts)
+
+
+def whole_circuit(folder, drives):
+    """Transfer of the whole circuit at each named drive, and its small-signal transfer."""
+    runs = [WholeRun(folder, name, pin_dbm) for name, pin_dbm in drives.items()]
+    with ThreadPoolExecutor(max_workers=WHOLE_RUNS_AT_ONCE) as pool:
+        small = pool.submit(small_signal_transfer, folder)
+        tones = {run.name: pool.submit(run.run) for run in runs}
+        return {name: future.result() for name, future in tones.items()}, small.result()
+
+
+def gain_db(transfer):
+    """Power gain from the available source power into the 50 ohm load, per open-circuit transfer."""
+    return float(20 * np.log10(2 * abs(transfer)))
 
 
 def ideal_package(package):
@@ -146,6 +193,18 @@ def write_spectrum(folder, regrowth):
     (folder / "qam_spectrum.csv").write_text("\n".join(rows) + "\n")
 
 
+def compare(label, model, pin_dbm, transfer, small_signal):
+    """Compression and AM-PM of model and transistors at one drive, each against its own small signal."""
+    model_compression = float(model.compression_db(pin_dbm))
+    model_phase = float(model.phase_deg(pin_dbm))
+    transistor_compression = gain_db(small_signal) - gain_db(transfer)
+    transistor_phase = float(np.degrees(np.angle(transfer / small_signal)))
+    phase_difference = (model_phase - transistor_phase + 180) % 360 - 180
+    note(f"{label}: {pin_dbm:.3f} dBm in, compression model {model_compression:.3f} dB, transistors "
+         f"{transistor_compression:.3f} dB, AM-PM model {model_phase:.2f} deg, transistors {transistor_phase:.2f} deg")
+    return model_compression - transistor_compression, phase_difference, transistor_compression, transistor_phase
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -162,25 +221,32 @@ def main():
     composition = compose([input_block, output_block], package)
     grounded = compose([input_block, output_block], ideal_package(package))
 
-    # sweep the drive of each block
-    simulate(folder, "input_sweep")
-    simulate(folder, "output_sweep")
-    balun = fit_compression(*read_sweep(folder, "input_sweep", "v(sig)", "gate", TONE_HZ, CYCLES,
-                                        len(levels_of("input_sweep"))),
-                            deepest_db=FIT_DEEPEST_DB)
-    core = fit_compression(*read_sweep(folder, "output_sweep", "gate", "v(rf_out)", TONE_HZ,
-                                       CYCLES, len(levels_of("output_sweep"))),
-                           deepest_db=FIT_DEEPEST_DB)
+    # sweep the drive of the two blocks in a chain
+    simulate(folder, "chain_sweep")
+    source, gate, output = read_tones(folder, "chain_sweep", ["v(sig)", "gate", "v(rf_out)"], TONE_HZ,
+                                      CYCLES, len(levels_of("chain_sweep")))
+    tables = chain_tables(source, gate, output)
+    balun_fit = fit_compression(np.abs(source), gate / source, deepest_db=FIT_DEEPEST_DB)
+    core_fit = fit_compression(np.abs(gate), output / gate, deepest_db=FIT_DEEPEST_DB)
+    note(f"chain compresses by {tables.compression_db[-1]:.2f} dB at the top level, "
+         f"balun {tables.balun.largest_compression_db:.2f} dB, core {tables.core.largest_compression_db:.2f} dB")
 
-    # build the model and find its 3 dBm drive
-    model = DriverModel(composition, balun, core, frequency=TONE_HZ)
-    without_package = DriverModel(grounded, balun, core, frequency=TONE_HZ)
+    # build the model and find its drives
+    model = DriverModel(composition, tables.balun, tables.core, frequency=TONE_HZ)
+    fitted = DriverModel(composition, balun_fit, core_fit, frequency=TONE_HZ)
+    without_package = DriverModel(grounded, tables.balun, tables.core, frequency=TONE_HZ)
     pin_dbm = model.drive_for_output(TARGET_DBM)
     model_gain = float(model.gain_db(pin_dbm))
     note(f"model gives {TARGET_DBM:g} dBm at {pin_dbm:.3f} dBm input, gain {model_gain:.3f} dB")
+    knee_dbm = model.drive_for_compression(KNEE_DEPTH_DB)
+    regrowth = qam_regrowth(model.envelope, average_output_dbm=TARGET_DBM)
+    peak_dbm = float(model.available_dbm(regrowth.source_peak))
+    note(f"model is {KNEE_DEPTH_DB:g} dB compressed at {knee_dbm:.3f} dBm input, 16QAM peaks at {peak_dbm:.3f} dBm")
 
-    # compare with the transistors
-    measured_gain, measured_pout = transistor_gain(folder, pin_dbm)
+    # run the whole circuit at the three drives
+    transfers, small_signal = whole_circuit(folder, {"3dbm": pin_dbm, "p1db": knee_dbm, "peak": peak_dbm})
+    measured_gain = gain_db(transfers["3dbm"])
+    measured_pout = measured_gain + pin_dbm
     note(f"whole circuit gives {measured_pout:.3f} dBm, gain {measured_gain:.3f} dB")
     figure("gain_error_db", abs(model_gain - measured_gain))
     figure("model_gain_db", model_gain)
@@ -188,14 +254,31 @@ def main():
     figure("transistor_pout_dbm", measured_pout)
     figure("drive_dbm", pin_dbm)
 
+    # compare compression and AM-PM at the 1 dB point and the 16QAM peak
+    figure("transistor_gain_ss_db", gain_db(small_signal))
+    for label, drive in (("p1db", knee_dbm), ("peak", peak_dbm)):
+        compression, phase, transistor_compression, transistor_phase = compare(
+            label, model, drive, transfers[label], small_signal)
+        fit_compression_difference, fit_phase, *_ = compare(
+            f"{label} (fits)", fitted, drive, transfers[label], small_signal)
+        figure(f"compression_error_{label}_db", abs(compression))
+        figure(f"ampm_error_{label}_deg", abs(phase))
+        figure(f"drive_{label}_dbm", drive)
+        figure(f"model_compression_{label}_db", float(model.compression_db(drive)))
+        figure(f"transistor_compression_{label}_db", transistor_compression)
+        figure(f"model_ampm_{label}_deg", float(model.phase_deg(drive)))
+        figure(f"transistor_ampm_{label}_deg", transistor_phase)
+        figure(f"fit_compression_error_{label}_db", abs(fit_compression_difference))
+        figure(f"fit_ampm_error_{label}_deg", abs(fit_phase))
+
     # small-signal figures of the model
     figure("model_gain_ss_db", model.gain_ss_db)
     figure("model_compression_3dbm_db", model.gain_ss_db - model_gain)
     figure("model_s12_db", model.s12_db)
     figure("package_loop_db", model.gain_ss_db - without_package.gain_ss_db)
-    figure("balun_fit_rms_db", balun.rms_error_db)
-    figure("core_fit_rms_db", core.rms_error_db)
-    figure("core_fit_rms_deg", core.rms_error_deg)
+    figure("balun_fit_rms_db", balun_fit.rms_error_db)
+    figure("core_fit_rms_db", core_fit.rms_error_db)
+    figure("core_fit_rms_deg", core_fit.rms_error_deg)
     composition.s.write_touchstone(str(folder / "model"))
 
     # compression curve of the model
@@ -210,12 +293,12 @@ def main():
     except MeasurementError as error:
         note(f"model compression point left out: {error}")
 
-    # modulation figures of the model
-    regrowth = qam_regrowth(model.envelope, average_output_dbm=TARGET_DBM)
+    # modulation figures of the model and of the fitted model
     figure("model_acpr_dbc", regrowth.output_acpr.worst_dbc)
     figure("model_evm_pct", regrowth.evm_pct)
     figure("model_acpr_input_dbc", regrowth.input_acpr.worst_dbc)
     figure("model_papr_db", regrowth.papr_db)
+    figure("fit_acpr_dbc", qam_regrowth(fitted.envelope, average_output_dbm=TARGET_DBM).output_acpr.worst_dbc)
     write_spectrum(folder, regrowth)
     return 0
 

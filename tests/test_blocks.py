@@ -141,7 +141,7 @@ def test_sweep_count_and_gaps_fail(tmp_path):
 
 def test_sweep_decks_name_their_levels():
     print("blocks: the sweep decks list their levels, rising")
-    for deck in ("input_sweep", "output_sweep"):
+    for deck in ("chain_sweep",):
         levels = levels_of(deck)
         assert len(levels) >= 6
         assert levels == sorted(levels)

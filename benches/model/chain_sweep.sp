@@ -1,4 +1,4 @@
-* cacao-drive input block drive sweep
+* cacao-drive input and output blocks in a chain, drive sweep
 .include models.spice
 .include circuit/passives.spice
 
@@ -21,19 +21,23 @@ xtank_p 0 tank_p coil l=2.0n
 xtank_n 0 tank_n coil l=2.0n
 xbias iref pd vb_cg vb_cs vb_drv vcas vb_det vb_sink vdd 0 0 bias
 
-* driver gates as the load
-* The cascode keeps the drains out of the gate load, so they sit on the supply.
-xload gate_p gate_n vdd vdd vcas 0 driver_core
+* driver core, transformer and detector into 50 ohm
+* The core takes its drive from the balun itself, so it sees the balun's
+* output impedance at the carrier and its harmonics.
+xcore gate_p gate_n drain_p drain_n vcas 0 driver_core
+xtransformer drain_p drain_n vdd rf_out 0 transformer
+xdetector rf_out vdet vdet_ref vb_det vb_sink vdd 0 detector
+rload rf_out 0 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sig) v(gate_p) v(gate_n)
+save v(sig) v(gate_p) v(gate_n) v(rf_out)
 
-* step the available input power (dBm)
+* step the available input power (dBm), 1 dB a step from well below the knee
 let index = 0
-foreach level -40 -20 -17 -14 -11 -8 -5 -2 0
+foreach level -40 -30 -25 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3
   let amplitude = sqrt(8*50*1e-3*10^($level/10))
 
   * run each level from a fresh operating point
@@ -42,7 +46,7 @@ foreach level -40 -20 -17 -14 -11 -8 -5 -2 0
   tran 5p 33.5n 0 5p
 
   let gate = v(gate_p) - v(gate_n)
-  wrdata input_sweep_{$&index}.txt v(sig) gate
+  wrdata chain_sweep_{$&index}.txt v(sig) gate v(rf_out)
   let index = index + 1
 end
 .endc
