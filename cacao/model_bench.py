@@ -205,6 +205,28 @@ def compare(label, model, pin_dbm, transfer, small_signal):
     return model_compression - transistor_compression, phase_difference, transistor_compression, transistor_phase
 
 
+def corrected_envelope(model, drives_dbm, compression_db, phase_deg):
+    """The model's envelope with its compression and AM-PM moved onto the transistors' at the given drives.
+
+    The differences (model less transistors) are interpolated linearly in
+    dBm of available input, from none at CURVE_START_DBM and held beyond
+    the highest drive.
+    """
+    order = np.argsort(drives_dbm)
+    drives = np.concatenate([[CURVE_START_DBM], np.asarray(drives_dbm)[order]])
+    compression = np.concatenate([[0.0], np.asarray(compression_db)[order]])
+    phase = np.concatenate([[0.0], np.asarray(phase_deg)[order]])
+
+    def envelope(source):
+        output = model.envelope(source)
+        with np.errstate(divide="ignore"):
+            level = model.available_dbm(np.abs(source))
+        moved_db = np.interp(level, drives, compression)
+        moved_deg = np.interp(level, drives, phase)
+        return output * 10 ** (moved_db / 20) * np.exp(-1j * np.radians(moved_deg))
+    return envelope
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -256,9 +278,10 @@ def main():
 
     # compare compression and AM-PM at the 1 dB point and the 16QAM peak
     figure("transistor_gain_ss_db", gain_db(small_signal))
+    differences = {"3dbm": compare("3dbm", model, pin_dbm, transfers["3dbm"], small_signal)}
     for label, drive in (("p1db", knee_dbm), ("peak", peak_dbm)):
-        compression, phase, transistor_compression, transistor_phase = compare(
-            label, model, drive, transfers[label], small_signal)
+        differences[label] = compare(label, model, drive, transfers[label], small_signal)
+        compression, phase, transistor_compression, transistor_phase = differences[label]
         fit_compression_difference, fit_phase, *_ = compare(
             f"{label} (fits)", fitted, drive, transfers[label], small_signal)
         figure(f"compression_error_{label}_db", abs(compression))
@@ -299,6 +322,15 @@ def main():
     figure("model_acpr_input_dbc", regrowth.input_acpr.worst_dbc)
     figure("model_papr_db", regrowth.papr_db)
     figure("fit_acpr_dbc", qam_regrowth(fitted.envelope, average_output_dbm=TARGET_DBM).output_acpr.worst_dbc)
+
+    # regrowth with the model moved onto the whole circuit's three drives
+    drives = {"3dbm": pin_dbm, "p1db": knee_dbm, "peak": peak_dbm}
+    corrected = corrected_envelope(model, [drives[label] for label in drives],
+                                   [differences[label][0] for label in drives],
+                                   [differences[label][1] for label in drives])
+    moved = qam_regrowth(corrected, average_output_dbm=TARGET_DBM)
+    figure("corrected_acpr_dbc", moved.output_acpr.worst_dbc)
+    figure("corrected_evm_pct", moved.evm_pct)
     write_spectrum(folder, regrowth)
     return 0
 
