@@ -68,19 +68,23 @@ For `recovery_ns` the output tone is measured cycle by cycle from the end of the
 
 ## Model bench
 
-The model bench is a command, `python3 -m cacao.model_bench`, that signoff runs once a corner with the netlists of balun, driver_core, bias and detector in $SIGNOFF_NETLIST. It runs the decks of benches/model in its run folder, one after another, and stops with a non-zero status when ngspice reports an error or a record is missing, cut short or not finite.
+The model bench is a command, `python3 -m cacao.model_bench`, that signoff runs once a corner with the netlists of balun, driver_core, bias and detector in $SIGNOFF_NETLIST. It runs the decks of benches/model in its run folder, and stops with a non-zero status when ngspice reports an error or a record is missing, cut short or not finite. The block decks run one after another. The whole-circuit runs come last, two at a time, each in a folder of its own (`whole_3dbm`, `whole_p1db`, `whole_peak`, `whole_ac`) and each on one thread.
 
 | Deck | What it gives |
 | --- | --- |
-| `bias.sp` | the bias generator alone, whose vb_drv, vcas, vb_det and vb_sink levels hold the ports of the other decks |
+| `bias.sp` | the bias generator alone, whose vb_drv, vcas, vb_det and vb_sink levels hold the ports of the port decks |
 | `package.sp` | the package of benches/fixture.spice seen from the pads vdd, vss, vss_in and vss_out |
 | `input_ports.sp` | the input block (balun with its input and tank coils, and bias) with ports rf_in, gate_p, gate_n, vcas, vdd, vss and vss_in |
 | `output_ports.sp` | the output block (driver_core, transformer and detector) with ports gate_p, gate_n, vcas, vdd, vss, vss_out and rf_out |
-| `input_sweep.sp` | the input block driven from 50 ohm at the levels of its `foreach level` line (available dBm), with a driver_core as the gate load |
-| `output_sweep.sp` | the output block driven differentially through 100 ohm a side at the levels of its `foreach level` line (dB re 1 V), into 50 ohm |
-| `whole.sp` | the whole circuit on the package, in transient, at the drive that gives 3 dBm in the model |
+| `chain_sweep.sp` | the two blocks in a chain on the bench ground, driven from 50 ohm at the levels of its `foreach level` line (available dBm), into 50 ohm |
+| `whole.sp` | the whole circuit on the package, in transient, at one drive |
+| `whole_ac.sp` | the whole circuit on the package, its small-signal output per volt of source at 2.44 GHz |
 
-Each port deck holds every port with an ideal source at the pin's DC level and drives one port at a time with 1 V in an .ac run, so each record `BLOCK_port_NODE.txt` is one column of the admittance matrix. A .sp port would load the operating point with its 50 ohm, which the supply and ground pins cannot take. The networks are joined at their nodes with scikit-rf (cacao/network.py), rf_in and rf_out are terminated in 50 ohm, and the gate voltages are read from probe ports. The sweeps give the compression of each block normalized to its lowest level, fitted with Rapp AM-AM and a Saleh AM-PM term (cacao/envelope.py) over the levels within 3 dB of compression, because the core's deep tail follows no Rapp curve. The model refuses a drive beyond either sweep.
+Each port deck holds every port with an ideal source at the pin's DC level and drives one port at a time with 1 V in an .ac run, so each record `BLOCK_port_NODE.txt` is one column of the admittance matrix. A .sp port would load the operating point with its 50 ohm, which the supply and ground pins cannot take. The networks are joined at their nodes with scikit-rf (cacao/network.py), rf_in and rf_out are terminated in 50 ohm, and the gate voltages are read from probe ports.
+
+The chain sweep records the source, the differential gate voltage and the output of every level. The balun's compression is the gate tone over the source tone, against the source amplitude. The core's is the output tone over the gate tone, against the gate amplitude that the balun itself delivered, so the core sees the balun's own output impedance at the carrier and at its harmonics. Each is normalized to the lowest level and held as a table (cacao/envelope.py): gain in dB and phase are interpolated against the logarithm of the amplitude with shape-preserving cubics (PCHIP), which pass through every level without overshoot. Below the lowest level the table holds it, and beyond the top level the model refuses to answer. The bench refuses a chain whose drive steps by more than 1 dB anywhere from the first level that is compressed by 0.1 dB, and one whose two lowest levels differ by more than 0.05 dB in gain. Rapp AM-AM and Saleh AM-PM are still fitted over the levels within 3 dB of compression, for comparison only.
+
+The model is compared with the whole circuit on the package at three drives: the drive that gives 3 dBm output in the model, the model's input 1 dB point, and the peak available power of the 16QAM drive below. Compression and AM-PM are each taken against their own small-signal gain and phase, the model's from its composed network and the transistors' from `whole_ac.sp`. The errors are magnitudes of model less transistors.
 
 The figures, all from the model unless named otherwise:
 
@@ -89,13 +93,23 @@ The figures, all from the model unless named otherwise:
 | `gain_error_db` | magnitude of model gain less transistor gain at `drive_dbm` |
 | `model_gain_db`, `transistor_gain_db`, `transistor_pout_dbm` | the two gains there and the whole circuit's output |
 | `drive_dbm` | available input power that gives 3 dBm output in the model |
+| `transistor_gain_ss_db` | small-signal gain of the whole circuit at 2.44 GHz, from `whole_ac.sp` |
+| `compression_error_p1db_db`, `compression_error_peak_db` | magnitude of model compression less transistor compression at `drive_p1db_dbm` and `drive_peak_dbm` |
+| `ampm_error_p1db_deg`, `ampm_error_peak_deg` | magnitude of model AM-PM less transistor AM-PM at the same drives |
+| `drive_p1db_dbm`, `drive_peak_dbm` | the model's input 1 dB point, and the peak available power of the 16QAM drive at 3 dBm average output |
+| `model_compression_p1db_db`, `transistor_compression_p1db_db`, `model_ampm_p1db_deg`, `transistor_ampm_p1db_deg` | the signed compressions and AM-PM at the 1 dB point (and the same with `peak`) |
+| `fit_compression_error_p1db_db`, `fit_ampm_error_p1db_deg` | the same errors for a model built from the fits instead of the tables (and the same with `peak`) |
 | `model_gain_ss_db`, `model_s12_db` | small-signal gain and S12 of the composed network at 2.44 GHz |
-| `model_compression_3dbm_db` | the model's compression at `drive_dbm`, which bounds what a wrong AM-AM fit can move in `gain_error_db` |
+| `model_compression_3dbm_db` | the model's compression at `drive_dbm` |
 | `package_loop_db` | small-signal gain on the package less that with every pad on the bench ground |
-| `balun_fit_rms_db`, `core_fit_rms_db`, `core_fit_rms_deg` | RMS error of the compression fits over every level of each sweep, the tail beyond the fitted levels included |
+| `balun_fit_rms_db`, `core_fit_rms_db`, `core_fit_rms_deg` | RMS error of the fits over every level of the chain sweep, the tail beyond the fitted levels included |
 | `model_phase_3dbm_deg` | AM-PM at the 3 dBm drive |
-| `model_ip1db_dbm`, `model_op1db_dbm` | 1 dB point of the model curve, on a 0.1 dB grid from -40 dBm, left out with a note on stderr when the curve does not compress by 1 dB within the sweeps (these two gate nothing) |
+| `model_ip1db_dbm`, `model_op1db_dbm` | 1 dB point of the model curve, on a 0.1 dB grid from -40 dBm, left out with a note on stderr when the curve does not compress by 1 dB within the sweep (these two gate nothing) |
 | `model_acpr_dbc`, `model_acpr_input_dbc`, `model_evm_pct`, `model_papr_db` | 16QAM at 2 MBaud through a raised-cosine filter (roll-off 0.35, seed 2440) at 3 dBm average output: the worse adjacent channel (3 MHz offset, 2.7 MHz wide), the same of the drive, the EVM at the symbol centres and the drive's peak-to-average ratio |
+| `fit_acpr_dbc` | `model_acpr_dbc` with the fits in place of the tables |
+| `corrected_acpr_dbc`, `corrected_evm_pct` | the same 16QAM figures with the model's compression and AM-PM moved onto the whole circuit's at the three drives, the differences interpolated linearly in dBm of drive from none at -40 dBm and held beyond the peak |
+
+The corrected figures rest on three whole-circuit points only, so they show the direction and rough size of the model's regrowth error, not a transistor figure.
 
 The run folder also keeps model_curve.csv, qam_spectrum.csv and model.s2p for the datasheet plots.
 
