@@ -288,7 +288,7 @@ The cacao package holds a complex-envelope model of the whole driver in Python, 
 are too long for transistors, such as the full compression curve and modulated spectra. The model
 bench of the sign-off builds it at each corner and compares it with the transistors. While you
 work, ``signoff sim signoff/cacao_drive.toml model --corner CORNER --samples 0`` runs it at one
-corner.
+corner in about two minutes.
 
 The model is a linear network at every frequency from 0.1 to 10 GHz, with two memoryless
 compressions applied at the carrier. Its linear part is composed with scikit-rf from three
@@ -305,40 +305,66 @@ held at its DC level and one port at a time is driven. The bias levels come from
 of the bias generator. Every port refers to the bench ground, and ports of the same name are
 joined, so the composition carries the loop through the ground and supply wires that neither
 block bench sees alone. The package_loop_db figure is the model's small-signal gain on the package
-minus its gain with every pad shorted to the bench ground. It is 0.35 to 0.55 dB, so a model
-without the package would use half of the 1 dB that the model_gain row allows.
+minus its gain with every pad shorted to the bench ground.
 
-Each block also has a transient drive sweep at 2.44 GHz, one level a run from a fresh operating
-point. The balun is driven from 50 ohm at -40 to 0 dBm of available power into the driver's
-gate load. The core is driven differentially through 100 ohm a side, near the balun's output
-resistance, into the transformer and 50 ohm. Each sweep is normalized to its lowest level and
-fitted with a Rapp AM-AM and a Saleh AM-PM term over its levels within 3 dB of compression, the
-range in which the model is judged and the 1 dB point lies. The model finds the drive that gives 3 dBm of
-output, and one whole-circuit transient on the package at that drive gives the transistor gain.
-The difference is the model_gain row, at most 1 dB at every corner. No whole-circuit run enters
-the fit.
+The compressions come from one transient drive sweep of the two blocks in a chain on the bench
+ground, one level a run from a fresh operating point. The balun is driven from 50 ohm at -40 to
++3 dBm of available power, in 1 dB steps from -20 dBm, and the core takes its drive from the balun
+itself, so it sees the balun's own output impedance at the carrier and its harmonics. The balun's
+compression is read against the source amplitude and the core's against the gate amplitude that
+the balun delivered. Each is normalized to the lowest level and held as a table, interpolated
+with shape-preserving cubics in the logarithm of the amplitude. The model refuses any drive beyond
+the top level of the sweep, so its curve ends near +3 dBm of input. Rapp AM-AM and Saleh AM-PM
+terms are still fitted to the same sweep and reported beside the tables.
+
+The model is compared with whole-circuit transients on the package at three drives. At the drive
+that gives 3 dBm of output in the model, the gain difference is the model_gain row (at most 1 dB).
+At the model's input 1 dB point and at the peak drive of the 16QAM signal below, compression and
+AM-PM are each taken against their own small-signal gain and phase, the transistors' from an .ac
+run of the whole circuit. The project holds the compression error to 0.5 dB and the AM-PM error to
+3 degrees at both drives and every corner. No whole-circuit run enters the model.
+
+The model bench runs below were made on the schematic of every block, with the self-biased cascode
+core (``signoff sim`` with ``--schematic``, run folders build/run/final_tt, final_ss_cold,
+final_ss_hot and final_ff_cold). Compression and AM-PM are given as model / transistors. The
+last two rows give the errors of a model built from the fits instead of the tables, at the 1 dB
+point / at the 16QAM peak.
+
+=============================================  =============  =============  =============  =============
+Figure (model bench, schematic)                tt             ss_cold        ss_hot         ff_cold
+=============================================  =============  =============  =============  =============
+Gain error at the 3 dBm drive (dB)             0.061          0.017          0.016          0.062
+Model input 1 dB point (dBm)                   -8.89          -9.64          -7.14          -9.96
+Compression there (dB)                         1.00 / 1.09    1.00 / 1.07    1.00 / 1.03    1.00 / 1.08
+AM-PM there (degrees)                          -0.92 / -1.10  -1.07 / -1.13  -1.02 / -1.15  -1.97 / -2.29
+16QAM peak drive (dBm)                         -2.86          -4.52          -2.30          -3.54
+Compression there (dB)                         4.11 / 4.37    3.37 / 3.69    3.22 / 3.53    4.76 / 5.03
+AM-PM there (degrees)                          -2.10 / -2.56  -1.91 / -2.20  -1.94 / -2.42  -5.43 / -6.05
+Fitted model, compression error (dB)           0.06 / 0.21    0.05 / 0.36    0.00 / 0.40    0.06 / 0.16
+Fitted model, AM-PM error (degrees)            0.10 / 0.29    0.04 / 0.36    0.05 / 0.60    0.34 / 0.89
+=============================================  =============  =============  =============  =============
+
+At every corner and at both drives the model compresses less than the transistors (by 0.03 to
+0.09 dB at the 1 dB point and 0.27 to 0.32 dB at the 16QAM peak) and turns the phase less (by 0.06
+to 0.63 degrees). The chain sweep on the bench ground reads the compression of the blocks
+themselves, and on the package the compression is deeper. The linear composition cannot carry
+that share. The fits come closer at some drives only because their misfit
+of the sweep happens to offset this share, so the model uses the tables.
+
+The sign-off run's figures follow, as generated from its run folders.
 
 .. include:: results.rst
    :start-after: .. begin model
    :end-before: .. end model
 
-The model's gain at the 3 dBm drive lies within 0.17 dB of the transistors' at every corner, and
-its small-signal gain follows the sp bench within 0.01 dB. Its S12 lies up to 0.2 dB away from the
-sp bench's. Its output 1 dB point lies 0.2 to 0.7 dB above the p1db bench's, so the model is
-closest to the transistors near the 3 dBm point where it is judged. Note these limits before you
-use it:
+Note these limits before you use the model:
 
-* It is memoryless. The bias lines, the detector's hold capacitor and the supply decoupling have
-  time constants that the model leaves out, so it says nothing of memory effects or of signals
-  much wider than the 2 MBaud signal below.
-* It answers only within the swept drive. It refuses any drive beyond the end of either block's
-  sweep, so its curve ends where the first of the two sweeps ends.
-* Past 3 dB of compression it extrapolates its fits. The core's output keeps rising there, which
-  no Rapp curve follows, so the model compresses too much in that tail, and its AM-PM term runs
-  far off (the fit errors above cover every level of the sweep, the tail included, up to 12.8
-  degrees RMS at ff_cold).
-* The core's compression is measured with 100 ohm a side at the gates, not with the balun's own
-  output impedance.
+* It is memoryless. The bias lines, the cascode gate holds, the detector's hold capacitor and the
+  supply decoupling have time constants that the model leaves out, so it says nothing of memory
+  effects or of signals much wider than the 2 MBaud signal below.
+* It answers only within the swept drive, up to +2.8 to +2.9 dBm of available input.
+* Its compression is that of the blocks on the bench ground. It falls short of the transistors'
+  on the package by about 0.3 dB at 3 to 5 dB of compression.
 * It gives no detector reading. The detector enters only as part of the output block's load.
 
 Modulation
@@ -358,11 +384,28 @@ figures, not transistor ones.
 .. image:: spectrum.png
 
 The input spectrum is scaled to the same average power as the output. Its ACPR is the floor of
-the shaping filter and the spectral estimate, so the output's ACPR is regrowth in the driver. With
-a peak-to-average ratio of 6.3 dB, the peaks of a 3 dBm average output lie past the 1 dB point at
-every corner and reach the tail where the model extrapolates, so these figures are estimates that
-lean towards too much regrowth. You should back off the average output if your system needs a
-lower ACPR or EVM.
+the shaping filter and the spectral estimate, so the output's ACPR is regrowth in the driver.
+
+Because the model compresses less and turns the phase less than the transistors at the 1 dB point
+and the 16QAM peak, its regrowth is optimistic: the transistors will show a higher ACPR and EVM
+than these figures. To size the error, the model bench also moves the model's compression and
+AM-PM onto the whole circuit's at the three compared drives and runs the same signal again. In the
+runs of the table above (model figures, schematic) this raises the ACPR by 0.9 to 1.2 dB and the
+EVM by 0.75 to 0.85 points:
+
+=============================================  =====  =======  ======  =======
+Model figure (model bench, schematic)          tt     ss_cold  ss_hot  ff_cold
+=============================================  =====  =======  ======  =======
+ACPR at the output, worse side (dBc)           -32.8  -35.2    -35.9   -31.1
+ACPR, moved onto the whole circuit (dBc)       -31.9  -34.0    -34.7   -30.2
+EVM at the symbol centres (%)                  6.72   5.04     4.58    8.19
+EVM, moved onto the whole circuit (%)          7.47   5.86     5.35    9.05
+=============================================  =====  =======  ======  =======
+
+The moved figures rest on three whole-circuit points, so they give the direction and rough size
+of the error, not a transistor figure. With a peak-to-average ratio of 6.3 dB, the peaks of a
+3 dBm average output lie 3 to 5 dB into compression at every corner. You should back off the
+average output if your system needs a lower ACPR or EVM.
 
 Detector
 --------
