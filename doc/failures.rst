@@ -452,3 +452,30 @@ and the 1 dB points moved to within 0.2 to 0.7 dB, all above the transistors'. T
 the levels within 3 dB of compression, and the signoff run then read gain_error_db as 0.03, 0.17,
 0.14 and 0.07 dB. The model still answers over the whole sweep, and the RMS fit errors that the
 bench prints cover every level, so they show the misfit of the tail.
+
+Model in compression
+--------------------
+
+The model_gain row compares the model with the transistors at the 3 dBm drive only, where the
+model is a fraction of a dB into compression, so it could not tell a right compression model from
+a wrong one. The model bench now also runs the whole circuit at the model's input 1 dB point and
+at the peak drive of its 16QAM signal, and project rows hold the compression and AM-PM errors
+there.
+
+The core's sweep was driven through 100 ohm a side, and the model compressed 0.2 to 0.45 dB less
+than the whole circuit between 1 and 4 dB of compression. The core now takes its drive from the
+balun in one chain sweep on the bench ground, and the compressions are held as tables over its
+levels. The model bench runs on the schematic with the self-biased cascode core (build/run/final_*,
+``--schematic``) still show the model compressing 0.27 to 0.32 dB less than the transistors at the
+16QAM peak, within the 0.5 dB row. The record is not the cause: the chain at tt and -3 dBm read
+3.98 dB of compression with 33.5 ns at a 5 ps step and 3.95 dB with 43.5 ns at 2 ps. The package
+is: the same chain placed on the package fixture read 4.30 dB, and the whole circuit 4.28 dB
+(trial decks outside the bench, tt). The chain stays on the bench ground like every block bench,
+because a chain on the package would be the whole circuit by another name. Placing it on the
+package is the lever if the merged core leaves less margin.
+
+The fitted Rapp and Saleh terms came closer to the transistors than the tables at some drives
+(for example 0.21 against 0.27 dB at the tt peak), because the fits over-compress the tail of the
+sweep and so offset the package's share by chance. Their AM-PM misfit reaches 4.0 degrees RMS at
+ff_cold, and the previous core's Rapp fit read gain errors of up to 0.47 dB, so the model uses the
+tables and reports the fits beside them.
