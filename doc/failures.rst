@@ -475,7 +475,8 @@ because a chain on the package would be the whole circuit by another name. Placi
 package is the lever if the merged core leaves less margin.
 
 The fitted Rapp and Saleh terms came closer to the transistors than the tables at some drives
-(for example 0.21 against 0.27 dB at the tt peak), because the fits over-compress the tail of the
-sweep and so offset the package's share by chance. Their AM-PM misfit reaches 4.0 degrees RMS at
-ff_cold, and the previous core's Rapp fit read gain errors of up to 0.47 dB, so the model uses the
-tables and reports the fits beside them.
+(for example 0.21 against 0.27 dB at the tt peak), because there their misfit of the sweep
+offsets the package's share by chance. At other drives it adds to it (0.40 against 0.32 dB at the
+ss_hot peak). Their AM-PM misfit reaches 4.0 degrees RMS at ff_cold, and the previous core's Rapp
+fit, first taken over every level, read gain errors of up to 0.47 dB, so the model uses the tables
+and reports the fits beside them.
