@@ -16,7 +16,7 @@ from .errors import MeasurementError
 from .modulation import qam_regrowth
 from .network import compose
 from .records import read_wrdata
-from .tone import harmonics, power_dbm
+from .tone import harmonics
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -266,7 +266,8 @@ def main():
     note(f"model is {KNEE_DEPTH_DB:g} dB compressed at {knee_dbm:.3f} dBm input, 16QAM peaks at {peak_dbm:.3f} dBm")
 
     # run the whole circuit at the three drives
-    transfers, small_signal = whole_circuit(folder, {"3dbm": pin_dbm, "p1db": knee_dbm, "peak": peak_dbm})
+    drives = {"3dbm": pin_dbm, "p1db": knee_dbm, "peak": peak_dbm}
+    transfers, small_signal = whole_circuit(folder, drives)
     measured_gain = gain_db(transfers["3dbm"])
     measured_pout = measured_gain + pin_dbm
     note(f"whole circuit gives {measured_pout:.3f} dBm, gain {measured_gain:.3f} dB")
@@ -279,7 +280,8 @@ def main():
     # compare compression and AM-PM at the 1 dB point and the 16QAM peak
     figure("transistor_gain_ss_db", gain_db(small_signal))
     differences = {"3dbm": compare("3dbm", model, pin_dbm, transfers["3dbm"], small_signal)}
-    for label, drive in (("p1db", knee_dbm), ("peak", peak_dbm)):
+    for label in ("p1db", "peak"):
+        drive = drives[label]
         differences[label] = compare(label, model, drive, transfers[label], small_signal)
         compression, phase, transistor_compression, transistor_phase = differences[label]
         fit_compression_difference, fit_phase, *_ = compare(
@@ -324,7 +326,6 @@ def main():
     figure("fit_acpr_dbc", qam_regrowth(fitted.envelope, average_output_dbm=TARGET_DBM).output_acpr.worst_dbc)
 
     # regrowth with the model moved onto the whole circuit's three drives
-    drives = {"3dbm": pin_dbm, "p1db": knee_dbm, "peak": peak_dbm}
     corrected = corrected_envelope(model, [drives[label] for label in drives],
                                    [differences[label][0] for label in drives],
                                    [differences[label][1] for label in drives])
