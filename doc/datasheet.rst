@@ -309,7 +309,7 @@ minus its gain with every pad shorted to the bench ground.
 
 The compressions come from one transient drive sweep of the two blocks in a chain on the bench
 ground, one level a run from a fresh operating point. The balun is driven from 50 ohm at -40 to
-+3 dBm of available power, in 1 dB steps from -20 dBm, and the core takes its drive from the balun
++3 dBm of available power, in 1 dB steps from -26 dBm, and the core takes its drive from the balun
 itself, so it sees the balun's own output impedance at the carrier and its harmonics. The balun's
 compression is read against the source amplitude and the core's against the gate amplitude that
 the balun delivered. Each is normalized to the lowest level and held as a table, interpolated

@@ -474,6 +474,11 @@ is: the same chain placed on the package fixture read 4.30 dB, and the whole cir
 because a chain on the package would be the whole circuit by another name. Placing it on the
 package is the lever if the merged core leaves less margin.
 
+The chain first stepped by 1 dB from -20 dBm. At ss_cold its compression crossed 0.1 dB at
+-19 dBm, one level above the first 1 dB step, so a core that compresses a little earlier would
+have been refused by the knee rule. The sweep now steps by 1 dB from -26 dBm, where no corner is
+compressed by more than 0.02 dB.
+
 The fitted Rapp and Saleh terms came closer to the transistors than the tables at some drives
 (for example 0.21 against 0.27 dB at the tt peak), because there their misfit of the sweep
 offsets the package's share by chance. At other drives it adds to it (0.40 against 0.32 dB at the

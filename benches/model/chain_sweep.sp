@@ -37,7 +37,7 @@ save v(sig) v(gate_p) v(gate_n) v(rf_out)
 
 * step the available input power (dBm), 1 dB a step from well below the knee
 let index = 0
-foreach level -40 -30 -25 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3
+foreach level -40 -30 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3
   let amplitude = sqrt(8*50*1e-3*10^($level/10))
 
   * run each level from a fresh operating point
