@@ -348,8 +348,8 @@ At every corner and at both drives the model compresses less than the transistor
 0.09 dB at the 1 dB point and 0.27 to 0.32 dB at the 16QAM peak) and turns the phase less (by 0.06
 to 0.63 degrees). The chain sweep on the bench ground reads the compression of the blocks
 themselves, and on the package the compression is deeper. The linear composition cannot carry
-that share. The fits come closer at some drives only because their misfit
-of the sweep happens to offset this share, so the model uses the tables.
+that share. The fits come closer at some drives only because their misfit of the sweep happens to
+offset this share, so the model uses the tables.
 
 The sign-off run's figures follow, as generated from its run folders.
 
@@ -388,7 +388,7 @@ the shaping filter and the spectral estimate, so the output's ACPR is regrowth i
 
 Because the model compresses less and turns the phase less than the transistors at the 1 dB point
 and the 16QAM peak, its regrowth is optimistic: the transistors will show a higher ACPR and EVM
-than these figures. To size the error, the model bench also moves the model's compression and
+than the model's figures. To size the error, the model bench also moves the model's compression and
 AM-PM onto the whole circuit's at the three compared drives and runs the same signal again. In the
 runs of the table above (model figures, schematic) this raises the ACPR by 0.9 to 1.2 dB and the
 EVM by 0.75 to 0.85 points:
