@@ -340,8 +340,8 @@ AM-PM there (degrees)                          -0.92 / -1.10  -1.07 / -1.13  -1.
 16QAM peak drive (dBm)                         -2.86          -4.52          -2.30          -3.54
 Compression there (dB)                         4.11 / 4.37    3.37 / 3.69    3.22 / 3.53    4.76 / 5.03
 AM-PM there (degrees)                          -2.10 / -2.56  -1.91 / -2.20  -1.94 / -2.42  -5.43 / -6.05
-Fitted model, compression error (dB)           0.06 / 0.21    0.05 / 0.36    0.00 / 0.40    0.06 / 0.16
-Fitted model, AM-PM error (degrees)            0.10 / 0.29    0.04 / 0.36    0.05 / 0.60    0.34 / 0.89
+Fitted model, compression error (dB)           0.06 / 0.22    0.04 / 0.37    0.00 / 0.40    0.06 / 0.16
+Fitted model, AM-PM error (degrees)            0.10 / 0.29    0.03 / 0.36    0.05 / 0.59    0.35 / 0.95
 =============================================  =============  =============  =============  =============
 
 At every corner and at both drives the model compresses less than the transistors (by 0.03 to
