@@ -480,8 +480,8 @@ have been refused by the knee rule. The sweep now steps by 1 dB from -26 dBm, wh
 compressed by more than 0.02 dB.
 
 The fitted Rapp and Saleh terms came closer to the transistors than the tables at some drives
-(for example 0.21 against 0.27 dB at the tt peak), because there their misfit of the sweep
+(for example 0.22 against 0.27 dB at the tt peak), because there their misfit of the sweep
 offsets the package's share by chance. At other drives it adds to it (0.40 against 0.32 dB at the
-ss_hot peak). Their AM-PM misfit reaches 4.0 degrees RMS at ff_cold, and the previous core's Rapp
+ss_hot peak). Their AM-PM misfit reaches 3.9 degrees RMS at ff_cold, and the previous core's Rapp
 fit, first taken over every level, read gain errors of up to 0.47 dB, so the model uses the tables
 and reports the fits beside them.
