@@ -625,3 +625,15 @@ offsets the package's share by chance. At other drives it adds to it (0.40 again
 ss_hot peak). Their AM-PM misfit reaches 3.9 degrees RMS at ff_cold, and the previous core's Rapp
 fit, first taken over every level, read gain errors of up to 0.47 dB, so the model uses the tables
 and reports the fits beside them.
+
+Drawn core over the stress bound
+--------------------------------
+
+With vcas at 0.82 of vdd, the schematic core met the stress bound with 0.15 V to spare at every
+corner, but the first run of the merged, extracted core (``signoff sim signoff/cacao_drive.toml sp
+core tran startup pddrive p1db --corner tt,ss_cold,ss_hot,ff_cold --samples 0``, extracted
+layout) gave 1.850, 1.966, 1.889 and 1.796 V (tt, ss_cold, ss_hot, ff_cold), all across M3. The
+drawn wiring on x and the drains (24 and 63 fF a side) lets the drain pull further from x at the
+peak than on the schematic. The divider's top leg was shortened from 36 to 28 um, which puts vcas
+at 0.85 of vdd and x about 50 mV higher. The same benches then gave 1.795, 1.923, 1.844 and
+1.774 V, with OP1dB at 5.69 and 5.26 dBm at ss_cold and ss_hot and PAE at tt of 8.17 %.
