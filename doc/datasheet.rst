@@ -119,9 +119,11 @@ the input. Its figures are averages over the last 8.5 ns of the 43.5 ns record.
    :start-after: .. begin operating
    :end-before: .. end operating
 
-The headroom budget places x between 0.35 and 0.40 V. It holds at tt and ss_cold only (0.47 V at
-ss_hot, 0.32 V at ff_cold), because the vcas diode drifts more with temperature than M3 does. The
-op1db row still holds at both ss corners.
+vcas comes from a divider at 0.85 of vdd, and each cascode gate is fed from it through 2 kohm
+and held by 1.4 pF. x therefore rides up with the supply and sits highest at ff_cold, where the
+drains swing highest, which keeps M3 and M4 within the kit's rated range (see Device stress). The
+plan's first headroom budget placed x between 0.35 and 0.40 V. That window is left by design and
+stays listed in signoff/pending. The op1db row holds at both ss corners with x at its lowest.
 
 Small-signal response
 ---------------------
@@ -489,31 +491,42 @@ ff_cold.
 Layout
 ------
 
-driver_core is drawn by layout/driver_core.py and measures 80.75 um by 36.75 um. M1 and M2 sit in
-one row of two-finger units in ABBA order, M3 and M4 in a second row of four-finger units, each
-row with dummies at both ends. Cn1 and Cn2 sit on the diagonals of a quad of MIM units, and the
-two cross wires are 8.60 um each with exactly one crossing. A substrate tap ring surrounds the
-core. Every port and the internal nodes x_p and x_n are labelled in the top cell. The drawn core
-passes ``signoff run signoff/driver_core.toml`` with zero DRC errors, an LVS match and the
-neutralization row on the extracted core.
+driver_core is drawn by layout/driver_core.py and measures 165.75 um by 38.09 um. M1 and M3 share
+one row: in each unit an M1 finger and an M3 finger sit on either side of a 0.3 um strip of
+diffusion that is x, so no contact column carries x. The units stand in ABBA order, each on its
+own diffusion island, with dummy islands at both ends, and both drains get 12 columns. The gate
+tracks, the x straps and the cascode gate tracks swap heights once at the row centre. Cn1 and Cn2
+sit on the diagonals of a quad of MIM units, and the two cross wires are 8.60 um each with exactly
+one crossing. The two 2 kohm feed resistors and the two 1.4 pF hold capacitors of the cascode gates
+sit left of the row, and a substrate tap ring surrounds the core. Every port and the internal
+nodes x_p, x_n, cas_p and cas_n are labelled in the top cell. The drawn core passes ``signoff run
+signoff/driver_core.toml`` with zero DRC errors, an LVS match, the neutralization row on the
+extracted core and both layout faults caught. The schematic carries the drawn junction areas and
+perimeters, which ``python3 layout/driver_core.py --junctions`` prints and a unit test compares.
 
 .. image:: layout.png
 
-The extraction (``signoff extract signoff/driver_core.toml driver_core``, capacitance only) gives
-these wiring figures:
+The extraction (``signoff extract signoff/driver_core.toml driver_core``, capacitance only, summed
+by layout/net_caps.py) gives these wiring figures:
 
-==============================================  ============  ============================
-Figure (signoff extract, extracted core)        Value (fF)    Budget of the plan
-==============================================  ============  ============================
-gate_p to x_n, gate_n to x_p                    2.55, 2.55    at most 5
-gate_p to x_p, gate_n to x_n                    3.50, 3.32    counted in Cgd_eff
-x_p, x_n to every other net                     74.7, 73.9    at most 20, missed
-difference between the sides                    0.73          at most 2
-==============================================  ============  ============================
+==============================================  ==============  ============================
+Figure (signoff extract, extracted core)        Value (fF)      Budget of the plan
+==============================================  ==============  ============================
+gate_p to x_n, gate_n to x_p                    3.25, 3.68      at most 5
+gate_p to x_p, gate_n to x_n                    0.58, 0.82      counted in Cgd_eff
+x_p, x_n to every other net                     24.23, 23.42    at most 20, missed
+gate_p, gate_n to every other net               35.83, 35.40
+drain_p, drain_n to every other net             62.34, 63.57
+cas_p, cas_n to every other net                 101.96, 102.03
+largest difference between the sides            1.22 (drain)    at most 2
+==============================================  ==============  ============================
 
-Most of the wiring on each internal node is sidewall coupling along the contact columns (about
-32 fF to vss and 25 fF to the node's own drain). The coupling to the drain bypasses the cascode
-and costs about 3 dB of S12, which stays near -57 dB.
+Of the wiring on each internal node, about 10.4 fF goes to vss and 4.2 fF to the node's own drain.
+About 5 fF of it lies in the Cn quad, and the rest is fringe from the neighbouring columns onto the
+x strips and the two straps that run the length of the row (see "Fourth wiring attempt" in Design
+failures). The cascode gates couple to their own drains unequally (8.57 fF on the p side, 5.20 fF
+on the n side), which the 1.4 pF holds make negligible. Magic counts the gate edges in the
+junction perimeters, as the kit's nfet model expects with permod = 1, which subtracts them.
 
 Limits of this characterisation
 -------------------------------

@@ -289,3 +289,78 @@ the gate feeds), found no slow or common-mode resonance in the tank, put the tan
        drive (model_compression_3dbm_db), and the datasheet plots the model's whole curve against
        the p1db levels.
      - pytest (test_envelope); model bench figures; the datasheet's compression plot
+
+Devices within the rated range, the model in compression and power-down under drive
+-----------------------------------------------------------------------------------
+
+Once every row of the specification was met with the core drawn, review runs on copies of that
+revision found R34 to R40, and a reviewer who had no part in the revised plan found R41 by reading
+and hand calculation. The fixes below were then built. R42 to R46 concern the closed-loop power
+mode, which is not built yet, and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - At 3 dBm output Vds of M3 reached 2.17, 2.17, 1.99 and 2.36 V (tt, ss_cold, ss_hot,
+       ff_cold) against the 1.95 V to which the kit's nfet_01v8 model holds, so OP1dB, PAE and
+       the model's compression rested on the model outside its range.
+     - serious
+     - Each cascode gate has its own node, fed from vcas by 2 kohm and held by 1.4 pF, and vcas
+       comes from a divider at 0.85 of vdd, so x rides up with the supply. The stress figure
+       counts every device that carries RF (core, balun, detector) and both sides.
+     - rows stress and stress_ff (p1db bench, every corner); make vswr and make overdrive for the
+       mismatched load and the overdrive
+   * - R35
+     - At the 3 dBm drive the model is barely compressed, so the model_gain row passes a model
+       whose AM-PM is three times too large or of the wrong sign.
+     - serious
+     - The model bench runs the whole circuit at the model's input 1 dB point and at the 16QAM
+       peak drive, and compares compression and AM-PM there.
+     - rows model_compression_p1db, model_compression_peak, model_ampm_p1db and model_ampm_peak
+       (model bench, every corner)
+   * - R36
+     - The core's sweep was driven through 100 ohm a side, so the model compressed 0.2 to
+       0.45 dB less than the whole circuit, and the datasheet called its regrowth pessimistic.
+     - serious
+     - The core is swept behind the balun itself, AM-AM and AM-PM are held as tables in 1 dB
+       steps, and the datasheet states the direction of the error from the comparison of R35.
+     - the rows of R35; pytest (test_table)
+   * - R37
+     - With pd high and +5 dBm at rf_in the IP drew 2.01 mA through the balun's loads.
+     - serious
+     - A pfet header with its gate on pd cuts the balun's loads off in power-down.
+     - row pd_drive (pddrive bench, every corner)
+   * - R38
+     - The cascode row gave drain_p 16 drain columns and drain_n 15, and gate_n's track ran
+       closer to the source strap, so the two sides differed by 7.5 and 6.9 fF.
+     - minor
+     - One diffusion island for every unit, both drains with 12 columns, and the gate and cascode
+       gate tracks swapped at the row centre. The sides now differ by at most 1.22 fF (gate 0.43,
+       x 0.81, drain 1.22, cascode gate 0.07 fF).
+     - ``signoff extract signoff/driver_core.toml`` with layout/net_caps.py; pytest (test_net_caps)
+   * - R39
+     - The schematic's junction areas were not the drawn ones, so the worth bench on the
+       schematic ran off tune.
+     - minor
+     - The layout script prints the drawn areas and perimeters, and the schematic carries them.
+     - pytest (test_junctions)
+   * - R40
+     - The x wiring budget of 20 fF was dropped for a ratio window that a larger Cn could have
+       met.
+     - minor
+     - The core was redrawn as one stacked row. The window holds with the Cn units unchanged, and
+       x carries 24.2 and 23.4 fF, still above 20 fF after four recorded attempts.
+     - signoff/pending (x_wiring); spec:neutralization on the extracted core
+   * - R41
+     - Static CMOS sees the full supply, 1.98 V at ff_cold, above a flat 1.95 V bound.
+     - serious
+     - The bound is 1.95 V or the corner's supply, whichever is higher, and the row holds the
+       devices that carry RF.
+     - rows stress (1.95 V) and stress_ff (1.98 V)

@@ -36,6 +36,13 @@ ROWS = {
     "pd_off": ("Supply current with pd high", ".2g"),
     "detector_level": ("Detector reading at 3 dBm output", ".0f"),
     "detector_rising": ("Detector reading rises with every drive level (1 if so)", ".0f"),
+    "pd_drive": ("Supply current with pd high under +5 dBm of drive", ".2g"),
+    "stress": ("Largest voltage across two terminals of an RF device, idle to 3 dBm output", ".3f"),
+    "stress_ff": ("The same at ff_cold, where the supply sets the bound", ".3f"),
+    "model_compression_p1db": ("Model compression error at its input 1 dB point", ".2f"),
+    "model_compression_peak": ("Model compression error at the 16QAM peak drive", ".2f"),
+    "model_ampm_p1db": ("Model AM-PM error at its input 1 dB point", ".2f"),
+    "model_ampm_peak": ("Model AM-PM error at the 16QAM peak drive", ".2f"),
 }
 
 # figures of the bench logs: (bench, log, figure, label, format)
@@ -52,7 +59,7 @@ STABILITY = [
 OPERATING = [
     ("tran", "run.log", "supply_ma", "Supply current (mA)", ".1f"),
     ("tran", "run.log", "cg_bias_ma", "Common-gate bias current (mA)", ".2f"),
-    ("tran", "run.log", "vcas_v", "Cascode gate vcas (V)", ".2f"),
+    ("tran", "run.log", "vcas_v", "Cascode gate cas_p (V)", ".2f"),
     ("tran", "run.log", "x_v", "Internal node x (V)", ".2f"),
 ]
 LARGE_SIGNAL = [
@@ -65,10 +72,13 @@ LARGE_SIGNAL = [
     ("tran", "post.log", "hd3_dbc", "HD3 at -20 dBm input (dBc)", ".1f"),
 ]
 STRESS = [
-    ("p1db", "post.log", "vds3_3dbm_v", "Vds at 3 dBm output", ".2f"),
-    ("p1db", "post.log", "vgd3_3dbm_v", "Vgd at 3 dBm output", ".2f"),
-    ("p1db", "post.log", "vds3_peak_v", "Vds at the top p1db level", ".2f"),
-    ("p1db", "post.log", "vgd3_peak_v", "Vgd at the top p1db level", ".2f"),
+    ("p1db", "post.log", "stress_v", "Largest over the RF devices, idle to 3 dBm output (V)", ".3f"),
+    ("p1db", "post.log", "stress_p1db_v", "Largest over the RF devices at the 1 dB point (V)", ".3f"),
+    ("p1db", "post.log", "stress_bound_pin_dbm", "Input at which the first device reaches its bound (dBm)", ".1f"),
+    ("p1db", "post.log", "vds3_3dbm_v", "Vds of M3 at 3 dBm output (V)", ".2f"),
+    ("p1db", "post.log", "vgd3_3dbm_v", "Vgd of M3 at 3 dBm output (V)", ".2f"),
+    ("p1db", "post.log", "vds3_peak_v", "Vds of M3 at the top p1db level (V)", ".2f"),
+    ("p1db", "post.log", "vgd3_peak_v", "Vgd of M3 at the top p1db level (V)", ".2f"),
 ]
 
 # model figures: (pair of sources, label, format), a source being (bench, log, figure)
@@ -336,7 +346,7 @@ def build(run):
         ("smallsignal", lambda: figure_table(runs, names, SMALL_SIGNAL, "Figure (sp bench)")),
         ("stability", lambda: figure_table(runs, names, STABILITY, "Figure (sp bench)")),
         ("largesignal", lambda: figure_table(runs, names, LARGE_SIGNAL, "Figure (p1db and tran benches)")),
-        ("stress", lambda: figure_table(runs, names, STRESS, "Peak on M3, p1db bench (V)")),
+        ("stress", lambda: figure_table(runs, names, STRESS, "Device stress (p1db bench)")),
         ("model", lambda: paired_table(runs, names, MODEL, "Figure (model bench)")),
         ("modulation", lambda: paired_table(runs, names, MODULATION, "Model figure (model bench)")),
     ]

@@ -60,13 +60,15 @@ You need the machine's own tools on the PATH: ngspice 45, Magic, netgen and `sig
 | Command | What it does |
 |---|---|
 | `make layout` | draws driver_core into build/gds/driver_core.gds |
-| `make typical` | draws the core, runs the six sign-off benches (sp, core, tran, startup, p1db, model) at the typical corner and prints the results table |
+| `make typical` | draws the core, runs the seven sign-off benches (sp, core, tran, startup, pddrive, p1db, model) at the typical corner in one `signoff sim` call and prints the results table |
 | `make test` | installs the Python packages, runs the unit tests (pytest), draws the core, then `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature, passive and package ranges |
 | `make worth` | gain, S12 and input capacitance with and without Cn, on the package and on an ideal ground, with the schematic core |
 | `make cmloop` | common-mode loop gain of the driver and the drain common-mode resistance |
 | `make offset` | detector offset over 100 mismatch samples at tt and ss_cold |
 | `make overdrive` | supply current, cascode stress and recovery under +10 dBm of drive |
+| `make vswr` | device stress and spurious lines into a 2:1 mismatched load at eight phases, tt and ff_cold |
+| `make noise` | noise figure at 2.44 GHz and output noise density from 2.0 to 3.0 GHz, small signal, every corner |
 | `make plots` | draws the datasheet's pictures (S-parameters, compression, 16QAM spectrum, detector reading, layout) and writes its tables, doc/results.rst, from the last `signoff run` |
 
 CI runs `.ci/run`, which calls `make test` and prints signoff/pending. On 8 cores `.ci/run` took 17 minutes of wall time (76 CPU minutes) on a clean clone: the whole `signoff run signoff/cacao_drive.toml` spends 13 minutes on its rows, most of them in the p1db and model benches, and 4 minutes on its planted faults, and `signoff run signoff/driver_core.toml` takes under a minute. The characterisation targets are kept out of CI, and their results are recorded in the datasheet.
