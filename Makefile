@@ -5,6 +5,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp core tran startup pddrive p1db model
 
+# Cores for the characterisation targets, for example J="-j 3" (default: signoff's own)
+J ?=
+
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
 .PHONY: setup tools typical test pytest layout signoff worth overdrive crossings cmloop offset noise vswr plots lock clean
@@ -60,7 +63,7 @@ worth: setup benches/opened.spice
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  command="signoff sim signoff/cacao_drive.toml worth --corner $$corner --samples 0 --schematic"; \
 	  echo "== $$command"; \
-	  $$command --out build/charac/worth/$$corner || exit 1; \
+	  $$command $(J) --out build/charac/worth/$$corner || exit 1; \
 	done
 
 # Process, supply, temperature and package crossings
@@ -72,7 +75,7 @@ cmloop: setup layout benches/opened.spice
 	@for corner in tt ss_cold ff_cold; do \
 	  command="signoff sim signoff/cacao_drive.toml cmloop --corner $$corner --samples 0"; \
 	  echo "== $$command"; \
-	  $$command --out build/charac/cmloop/$$corner || exit 1; \
+	  $$command $(J) --out build/charac/cmloop/$$corner || exit 1; \
 	done
 
 # Detector offset over 100 mismatch samples
@@ -89,7 +92,7 @@ overdrive: setup layout
 	@set -o pipefail; mkdir -p build/overdrive; rm -f build/overdrive/figures.txt; \
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	  echo "== overdrive at $$corner"; \
-	  signoff sim signoff/cacao_drive.toml overdrive --corner $$corner --samples 0 \
+	  signoff sim signoff/cacao_drive.toml overdrive --corner $$corner --samples 0 $(J) \
 	    --out build/overdrive/$$corner | tee -a build/overdrive/figures.txt || exit 1; \
 	done
 
@@ -98,12 +101,12 @@ noise: setup layout
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  command="signoff sim signoff/cacao_drive.toml noise --corner $$corner --samples 0"; \
 	  echo "== $$command"; \
-	  $$command --out build/charac/noise/$$corner || exit 1; \
+	  $$command $(J) --out build/charac/noise/$$corner || exit 1; \
 	done
 
 # Stress and spurious lines into a 2:1 mismatch at eight phases, 3 dBm drive
 vswr: setup layout
-	signoff sim signoff/cacao_drive.toml vswr --corner tt,ff_cold --samples 0 \
+	signoff sim signoff/cacao_drive.toml vswr --corner tt,ff_cold --samples 0 $(J) \
 	  --at load_phase=0,45,90,135,180,225,270,315 --out build/charac/vswr
 
 # Datasheet plots and tables from the last whole signoff run

@@ -5,10 +5,12 @@
 
 * load of VSWR 2:1 at load_phase degrees
 * A series R, L and 1 pF give the load's impedance at the carrier only.
-.param load_phase=0 gamma={1/3} omega={2*pi*2.44e9}
-.param load_den={1 + gamma*gamma - 2*gamma*cos(load_phase*pi/180)}
+* pi is spelled out, because the parameter parser knows no pi in the
+* compatibility mode that the sign-off header selects.
+.param load_phase=0 gamma={1/3} radian={3.141592653589793/180} omega={2*3.141592653589793*2.44e9}
+.param load_den={1 + gamma*gamma - 2*gamma*cos(load_phase*radian)}
 .param load_r={50*(1 - gamma*gamma)/load_den}
-.param load_x={50*2*gamma*sin(load_phase*pi/180)/load_den}
+.param load_x={50*2*gamma*sin(load_phase*radian)/load_den}
 .param load_l={(load_x + 1/(omega*1p))/omega}
 rl rf_out load_mid {load_r}
 ll load_mid load_low {load_l}
