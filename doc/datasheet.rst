@@ -163,30 +163,38 @@ drains, and the results table gives it against its window of 0.5 to 1.0. Mismatc
 by well under 1 %, because Cgd has no mismatch term in the kit.
 
 ``make worth`` runs the worth bench at each corner on the schematic core (``--schematic``),
-because it sets the Cn units to 1 aF by their schematic names. It holds one copy of the circuit on
-the package and one on an ideal ground, the latter labelled so, and takes the input admittance
-of each core in circuit from the differential gate currents.
+because it sets the Cn units to 1 aF by their schematic names. The schematic carries the drawn
+junction areas of the core but not its wiring. The bench holds one copy of the circuit on the
+package and one on an ideal ground, the latter labelled so, and takes the input admittance of each
+core in circuit from the differential gate currents.
 
 ============================================  ===============  ===============  ===============  ===============
 Figure (make worth, schematic core)           tt               ss_cold          ss_hot           ff_cold
 ============================================  ===============  ===============  ===============  ===============
-Gain with / without Cn, package (dB)          14.63 / 14.60    15.92 / 15.87    13.64 / 13.60    15.83 / 15.83
-Gain with / without Cn, ideal ground (dB)     14.41 / 14.37    15.53 / 15.49    13.27 / 13.25    15.75 / 15.75
-S12 with / without Cn, package (dB)           -61.7 / -62.6    -59.7 / -60.2    -60.5 / -60.9    -60.8 / -61.1
-S12 with / without Cn, ideal ground (dB)      -91.9 / -79.9    -104.2 / -82.0   -104.9 / -82.2   -92.0 / -83.9
-Input C per gate with / without Cn (fF)       360 / 364        358 / 362        347 / 349        370 / 370
-Input G per gate, ideal ground (mS)           0.024 / 0.110    0.003 / 0.125    0.006 / 0.152    0.003 / 0.010
-Input G per gate, package (mS)                0.018 / 0.089    0.002 / 0.112    0.004 / 0.142    -0.007 / -0.016
+Gain with / without Cn, package (dB)          14.71 / 14.58    15.86 / 15.67    13.60 / 13.44    16.84 / 16.70
+Gain with / without Cn, ideal ground (dB)     14.46 / 14.33    15.45 / 15.28    13.22 / 13.08    16.71 / 16.58
+S12 with / without Cn, package (dB)           -60.7 / -62.6    -58.9 / -59.5    -59.6 / -60.2    -59.7 / -60.2
+S12 with / without Cn, ideal ground (dB)      -85.7 / -73.5    -99.3 / -76.4    -99.9 / -76.8    -81.5 / -73.3
+Input C per gate with / without Cn (fF)       363 / 391        359 / 383        348 / 366        389 / 432
+Input G per gate, ideal ground (mS)           0.027 / 0.104    0.008 / 0.139    0.010 / 0.167    -0.050 / -0.146
+Input G per gate, package (mS)                0.017 / 0.060    0.006 / 0.115    0.009 / 0.150    -0.087 / -0.242
 ============================================  ===============  ===============  ===============  ===============
 
-On the ideal ground Cn improves S12 by 8 to 23 dB, which is the core's own reverse path. On the
-package the grounds set S12 near -60 dB, and Cn changes it by at most 1 dB, slightly for the
-worse, because the ground path dominates and adds with another phase. Cn moves the gain by under
-0.1 dB and cuts the input conductance of each gate by a factor of 3 to 37 on the ideal ground.
-The S12 row would be met without Cn too. On the package at ff_cold each gate shows a small negative
-conductance with or without Cn (about -140 kohm), which the balun's low drive resistance swamps.
-The balun drives each gate from a low impedance, so even a Cn ten times too large leaves the loop
-through both capacitors far below unity in this topology.
+The cascode gates are no longer AC grounds. Each is held by 1.4 pF behind 2 kohm and follows a
+few percent of its own drain, so part of the drain swing reaches x through the cascode and the
+core's own reverse path is larger than with a fixed gate. On the ideal ground S12 without Cn is
+-73 to -77 dB, and Cn improves it by 8 dB at ff_cold, 12 dB at tt and 23 dB at the ss corners.
+On the package the grounds set S12 near -60 dB, and Cn changes it by at most 1.8 dB, slightly for
+the worse, because the ground path dominates and adds with another phase. The S12 row would be
+met without Cn too. Cn adds 0.13 to 0.19 dB of gain and takes 18 to 42 fF off the input
+capacitance of each gate.
+
+At ff_cold each gate shows a negative input conductance with or without Cn, -0.087 mS on the
+package (about -11 kohm) and -0.24 mS without Cn (about -4 kohm). Cn reduces it by a factor of
+about 3 but does not remove it. The balun drives each gate from its tank of about 130 ohm, which
+swamps a negative resistance of some kohm, so the loop through both capacitors stays far below
+unity in this topology. At the other corners Cn cuts the positive input conductance of each gate
+by a factor of 4 to 18 on the ideal ground.
 
 Stability
 ---------
@@ -209,24 +217,54 @@ The pair has no tail and the transformer passes no common mode to rf_out, so a c
 oscillation would show in neither mu nor the output. ``make cmloop`` measures the common-mode
 loop of the driver in the whole circuit on the package, with identical probes in both gate lines
 driven in common mode (Middlebrook's general result from two injections), and the common-mode
-resistance at the two drains.
+resistance at the two drains. In common mode the two cascode gates move together, each behind its
+2 kohm from vcas, so the loop now also passes through the gate holds and the divider.
 
 ==========================================  =======  =======  =======
 Figure (make cmloop, extracted core)        tt       ss_cold  ff_cold
 ==========================================  =======  =======  =======
-Loop gain at 10 MHz (dB)                    -43.5    -43.1    -41.6
-Largest loop gain (dB)                      -15.8    -15.0    -14.0
+Loop gain at 10 MHz (dB)                    -43.0    -42.3    -41.4
+Largest loop gain (dB)                      -15.4    -14.5    -13.3
 at (GHz)                                    1.03     0.96     2.48
-Gain margin (dB)                            16.6     15.6     16.0
-Least drain common-mode resistance (ohm)    -1.6     -3.5     -2.6
-at (GHz)                                    10.9     10.1     2.54
+Unity-gain crossings                        0        0        0
+Gain margin (dB)                            15.9     15.0     14.9
+Least drain common-mode resistance (ohm)    0.10     -1.28    -2.79
+at (GHz)                                    2.32     10.9     2.48
 ==========================================  =======  =======  =======
 
-The common-mode loop stays at least 14 dB below unity at every frequency and corner run, so it has
-no phase margin to give. It rose to about +9 dB near 1 GHz, from the 1 nH supply bond with the
-20 pF supply decoupling, while the balun's tanks still returned to vdd, and the tanks now return to
-vss_in (see Design failures). The drain common-mode resistance is slightly negative at a few
-frequencies, so you must not load the drains in common mode with a low-loss resonance there.
+The common-mode loop stays at least 13 dB below unity at every frequency and corner run, so it
+never crosses unity and has no phase margin to give. It rose to about +9 dB near 1 GHz, from the
+1 nH supply bond with the 20 pF supply decoupling, while the balun's tanks still returned to vdd,
+and the tanks now return to vss_in (see Design failures). The drain common-mode resistance falls
+to about zero at tt and is slightly negative at ss_cold (near 11 GHz) and at ff_cold, where its
+least value of -2.8 ohm lies in the band at 2.48 GHz. You must not load the drains in common mode
+with a low-loss resonance near the carrier or near 11 GHz.
+
+Noise
+-----
+
+``make noise`` runs the noise bench at every corner: an ngspice .noise run of the whole circuit on
+the package, with driver_core extracted and the other blocks from their schematics. The source,
+load and pd pin resistors are noiseless, so the noise figure is the IP's own against a 50 ohm
+source at 290 K. The output density is the noise power per hertz delivered into the 50 ohm load.
+
+==============================================  =======  =======  =======  =======
+Figure (make noise, extracted core)             tt       ss_cold  ss_hot   ff_cold
+==============================================  =======  =======  =======  =======
+Noise figure at 2.44 GHz (dB)                   7.46     6.36     8.70     6.35
+Output density at 2.44 GHz (dBm/Hz)             -152.4   -153.1   -152.5   -151.4
+Output density, greatest 2.0 to 3.0 GHz         -152.4   -152.4   -151.8   -150.9
+Output density, least 2.0 to 3.0 GHz            -156.5   -157.9   -156.9   -156.4
+Poly resistors that make noise                  13 / 13  13 / 13  13 / 13  13 / 13
+Share of the output noise from poly (%)         20.3     19.6     18.6     20.1
+==============================================  =======  =======  =======  =======
+
+The run is small signal, so these figures say nothing of the noise under drive, where the core
+compresses and the devices' noise is mixed by the carrier. Every poly resistor of the IP makes
+noise in the run (poly_resistors_noisy of poly_resistors), the two cascode gate feeds of the
+extracted core among them, and the balun's load resistors are the loudest. The output density
+peaks with the gain, at 2.43 GHz at tt, 2.31 GHz at the ss corners and 2.56 GHz at ff_cold, and is
+least at the edge of the band farther from that peak.
 
 Compression
 -----------
