@@ -457,16 +457,16 @@ With no drive the two followers differ by their mismatch alone. ``make offset`` 
 vdet_ref at the operating point and over a short transient from it, in 100 fixed-seed mismatch
 samples (seeds 1 to 100) at tt and at ss_cold.
 
-==========================================  =======  =======
-Offset with no drive (make offset, mV)      tt       ss_cold
-==========================================  =======  =======
-Mean over 100 samples                       -0.38    -0.39
-Sigma                                       3.39     3.41
-Largest sample, magnitude                   9.13     9.17
-==========================================  =======  =======
+=======================================================  =======  =======
+Offset with no drive (make offset, extracted core, mV)   tt       ss_cold
+=======================================================  =======  =======
+Mean over 100 samples                                    -0.45    -0.45
+Sigma                                                    3.51     3.52
+Largest sample, magnitude                                9.55     9.57
+=======================================================  =======  =======
 
 At tt the reading is 0.20 mV at -24.8 dBm of output, 20.5 mV at -4.9 dBm and 117 mV at 3.0 dBm
-(p1db bench). Three sigma of offset (10 mV) is therefore about 9 % of the reading at 3 dBm, and one
+(p1db bench). Three sigma of offset (10.5 mV) is therefore about 9 % of the reading at 3 dBm, and one
 sigma equals the reading near -13 dBm of output. To read low levels, you can take vdet - vdet_ref once with the IP
 running (pd low) and no drive at rf_in, and subtract it.
 
@@ -478,6 +478,26 @@ to 1.2 us with no drive. The results table gives the supply current with pd high
 the pd edge until the supply current stays within 2 % of its final value, and the largest lines at
 rf_out and in the drain common mode over the last 400 ns. The tran and p1db benches start from the
 operating point with pd low, so the power-up transient belongs to this bench alone.
+
+With pd high a driven input still turns the balun's two devices on, through the common-gate source
+and the coupling MIM of the common-source gate. A pfet header gated by pd therefore cuts the
+balun's loads off from vdd in power-down. The pddrive bench holds pd high through 1 kohm, drives
+rf_in with +5 dBm available from 50 ohm at 2.44 GHz into a 50 ohm load, and averages the supply
+current over the last 48 cycles of a 60 ns record. The project row pd_drive holds it to 10 uA.
+
+==============================================  =======  =======  =======  =======
+Figure (pddrive bench, extracted core)          tt       ss_cold  ss_hot   ff_cold
+==============================================  =======  =======  =======  =======
+Supply current, pd high, +5 dBm input (uA)      0.42     0.005    0.69     0.11
+Peak at rf_out (mV)                             5.3      5.9      6.5      4.9
+==============================================  =======  =======  =======  =======
+
+These figures come from ``signoff sim signoff/cacao_drive.toml pddrive --corner CORNER --samples 0
+-j 3``, one run a corner. The row is met at every corner, by a factor of 14 or more. Before the
+header was added, the same drive drew 2.0 mA at tt (see "Supply current in power-down under
+drive" in Design failures). A peak of 4.9 to 6.5 mV still reaches rf_out in power-down, about -36
+to -34 dBm into 50 ohm if it were all carrier, so the IP attenuates the input by roughly 40 dB
+when it is off.
 
 Crossings
 ---------
