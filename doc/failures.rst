@@ -637,3 +637,11 @@ drawn wiring on x and the drains (24 and 63 fF a side) lets the drain pull furth
 peak than on the schematic. The divider's top leg was shortened from 36 to 28 um, which puts vcas
 at 0.85 of vdd and x about 50 mV higher. The same benches then gave 1.795, 1.923, 1.844 and
 1.774 V, with OP1dB at 5.69 and 5.26 dBm at ss_cold and ss_hot and PAE at tt of 8.17 %.
+
+Characterisation of the self-biased core
+----------------------------------------
+
+The VSWR bench had never completed a run. Its load parameters used ``pi``, which the parameter
+parser does not know in the compatibility mode that the sign-off header selects, so ngspice
+stopped on the netlist at every phase and corner (``make vswr``, run folder build/charac/vswr).
+The bench now spells out the constant, and the same target ran to its end.
