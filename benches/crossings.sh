@@ -57,7 +57,7 @@ done
 
 # print the table
 echo
-echo "Crossings on the schematic (signoff sim, $config)"
+echo "Crossings with driver_core extracted, other blocks from their schematics (signoff sim, $config)"
 echo
 printf '%-7s %-28s %s\n' bench case figures
 for name in $cases; do

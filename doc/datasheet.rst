@@ -289,35 +289,33 @@ are compared with the transistors' in the model section.
 Overdrive and device stress
 ---------------------------
 
-``make overdrive`` runs the overdrive bench at each corner: -20 dBm, then +10 dBm for 40 ns with
-1 ns ramps, then -20 dBm again for 200 ns. Recovery runs from the end of the falling ramp until
-the output tone stays within 0.1 dB of its level before the overdrive.
+STRESS_PLACEHOLDER
+
+Overdrive
+~~~~~~~~~
+
+``make overdrive`` runs the overdrive bench at each corner on the package: -20 dBm, then +10 dBm
+for 40 ns with 1 ns ramps, then -20 dBm again for 200 ns. Recovery runs from the end of the falling
+ramp until the output tone stays within 0.1 dB of its level before the overdrive. The bench
+records the cascode M3 alone, peak over the whole pulse with its ramps.
 
 ==========================================  =======  =======  =======  =======
 Figure (make overdrive, extracted core)     tt       ss_cold  ss_hot   ff_cold
 ==========================================  =======  =======  =======  =======
-Supply current at -20 dBm (mA)              12.2     11.3     11.6     13.0
-Supply current at +10 dBm (mA)              31.3     30.7     28.6     34.5
-Output at +10 dBm input (dBm)               10.9     11.1     10.6     10.7
-Vds of M3, peak at +10 dBm input (V)        3.98     3.89     3.45     4.86
-Recovery after the drive falls (ns)         34       38       41       24
+Supply current at -20 dBm (mA)              12.1     11.2     11.5     13.3
+Supply current at +10 dBm (mA)              31.5     28.6     26.4     36.3
+Output at +10 dBm input (dBm)               11.1     10.5     9.8      11.6
+Vds of M3, peak at +10 dBm input (V)        3.84     3.60     3.06     4.73
+Vgd of M3, peak at +10 dBm input (V)        3.21     2.85     2.37     4.22
+Recovery after the drive falls (ns)         34       40       42       23
 ==========================================  =======  =======  =======  =======
 
 The class-A pair draws more than twice its idle current when it is driven into saturation, and
-its output tone returns within 0.1 dB of its earlier level 24 to 41 ns after the drive falls.
-
-The drains idle at vdd through the centre tap and swing above it, so the cascodes carry more than
-the 1.8 V for which the kit makes nfet_01v8. The p1db bench takes the peak over the settled cycles
-of each level, interpolated at 3 dBm of output and at its top level, which is -7 dBm of input at
-tt, -9 dBm at ss_cold and -8 dBm at ss_hot and ff_cold.
-
-.. include:: results.rst
-   :start-after: .. begin stress
-   :end-before: .. end stress
-
-The rated 3 dBm operation already exceeds 1.8 V of Vds at every corner, and the stress grows
-fast past the 1 dB point. The specification restricts the design to the 1.8 V devices, so this is
-stated here and not designed out. You should keep the drive below the input 1 dB point in use.
+its output tone returns within 0.1 dB of its earlier level 23 to 42 ns after the drive falls. The
+self-biased cascode does not protect the core at this drive. Vds of M3 reaches 3.1 to 4.7 V and
+Vgd 2.4 to 4.2 V, far beyond the kit's rated range, so every figure of this table is an
+extrapolation of the device model and says nothing of the device's life. You must keep the input
+below the absolute maximum above in use, and +10 dBm is not a rating.
 
 Complex-envelope model
 ----------------------
@@ -503,33 +501,33 @@ Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block once at the crossings of the
-specification's ranges, on the schematic and extracted core. The process, supply and temperature
-crossings come from the configuration benches/charac.toml. The core bench holds no package, so
-the package crossings leave it out. Every bench ran, and no case misses a row of the
-specification or of the project.
+specification's ranges, with driver_core extracted and the other blocks from their schematics.
+The process, supply and temperature crossings come from the configuration benches/charac.toml.
+The core bench holds no package, so the package crossings leave it out. Every bench ran, and no
+case misses a row of the specification or of the project.
 
 ============================================  ======  =======  =======  =======  ======  ======  =====
 Case (make crossings, extracted core)         Gain    S12      mu       K        Cn      Tone    x
 ============================================  ======  =======  =======  =======  ======  ======  =====
-tt                                            15.2    -57.0    1.068    17.82    0.752   15.1    0.39
-ss_cold                                       16.0    -55.4    1.056    16.16    0.920   16.0    0.38
-ss_hot                                        13.7    -56.0    1.060    23.19    0.911   13.7    0.47
-ff_cold                                       16.8    -57.3    1.068    10.14    0.616   16.8    0.32
-ss, 1.62 V, -40 C, R and C low                14.4    -55.8    1.068    14.11    0.666   14.4    0.38
-ff, 1.62 V, 85 C, R and C low                 11.5    -57.3    1.068    23.31    0.613   11.5    0.35
-ff, 1.98 V, -40 C, R and C high               18.6    -56.4    1.052    11.65    0.850   18.6    0.32
-tt, k = 0.5                                   15.2    -50.0    1.068    8.99     --      15.2    0.39
-tt, 1 nH RF grounds                           15.5    -48.8    1.031    7.00     --      15.5    0.39
-tt, k = 0.5 and 1 nH RF grounds               15.7    -42.4    1.068    3.66     --      --      --
-ss_cold, k = 0.5                              16.1    -47.4    1.068    7.76     --      16.1    0.38
-ss_cold, 1 nH RF grounds                      16.4    -46.7    1.024    6.36     --      16.4    0.38
-ss_cold, k = 0.5 and 1 nH RF grounds          16.7    -39.4    1.056    3.13     --      --      --
-ss_hot, k = 0.5                               13.8    -48.2    1.068    11.14    --      13.8    0.47
-ss_hot, 1 nH RF grounds                       14.1    -47.5    1.024    8.84     --      14.1    0.47
-ss_hot, k = 0.5 and 1 nH RF grounds           14.3    -40.2    1.060    4.49     --      --      --
-ff_cold, k = 0.5                              16.8    -51.6    1.068    5.28     --      16.8    0.32
-ff_cold, 1 nH RF grounds                      17.1    -49.2    1.040    4.36     --      17.1    0.32
-ff_cold, k = 0.5 and 1 nH RF grounds          17.3    -43.9    1.068    2.19     --      --      --
+tt                                            14.9    -57.7    1.068    21.86    0.691   14.9    0.68
+ss_cold                                       15.7    -56.0    1.058    19.58    0.839   15.7    0.47
+ss_hot                                        13.4    -56.7    1.061    27.85    0.852   13.4    0.52
+ff_cold                                       17.4    -57.1    1.068    13.14    0.558   17.4    0.85
+ss, 1.62 V, -40 C, R and C low                14.0    -56.6    1.068    18.35    0.586   14.0    0.47
+ff, 1.62 V, 85 C, R and C low                 11.3    -57.8    1.068    29.80    0.573   11.3    0.60
+ff, 1.98 V, -40 C, R and C high               19.3    -56.3    1.052    13.54    0.788   19.2    0.85
+tt, k = 0.5                                   15.0    -50.2    1.068    11.07    --      15.0    0.68
+tt, 1 nH RF grounds                           15.3    -49.2    1.032    8.29     --      15.3    0.68
+tt, k = 0.5 and 1 nH RF grounds               15.5    -42.5    1.068    4.42     --      --      --
+ss_cold, k = 0.5                              15.8    -47.9    1.068    9.55     --      15.8    0.47
+ss_cold, 1 nH RF grounds                      16.1    -47.3    1.024    7.44     --      16.1    0.47
+ss_cold, k = 0.5 and 1 nH RF grounds          16.4    -39.9    1.060    3.80     --      --      --
+ss_hot, k = 0.5                               13.5    -48.7    1.068    13.58    --      13.5    0.52
+ss_hot, 1 nH RF grounds                       13.8    -48.1    1.025    10.27    --      13.8    0.52
+ss_hot, k = 0.5 and 1 nH RF grounds           14.0    -40.7    1.063    5.39     --      --      --
+ff_cold, k = 0.5                              17.5    -50.7    1.068    6.69     --      17.4    0.85
+ff_cold, 1 nH RF grounds                      17.7    -48.6    1.041    5.38     --      17.6    0.85
+ff_cold, k = 0.5 and 1 nH RF grounds          17.9    -42.9    1.068    2.69     --      --      --
 ============================================  ======  =======  =======  =======  ======  ======  =====
 
 Gain and S12 (dB) are at 2.44 GHz, mu is the least from 0.1 to 10 GHz, K the least where the gain
@@ -539,10 +537,12 @@ and 1 nH RF grounds come from the project row mu_coupled, which runs the sp benc
 of each case, so they hold both package crossings at once.
 
 The two package crossings together go beyond the ranges of the plan, and the IP stays
-unconditionally stable there, with K in band of 2.19 at ff_cold. The ff crossing at 1.62 V and
-85 C has the least gain (11.5 dB), and the ff crossing with high capacitors has the greatest
-(18.6 dB) and a ratio of 0.85. x falls to 0.32 V at the ff crossing with high capacitors, as at
-ff_cold.
+unconditionally stable there, with K in band of 2.69 at ff_cold. The ff crossing at 1.62 V and
+85 C has the least gain (11.3 dB), and the ff crossing with high capacitors has the greatest
+(19.3 dB). The ratio Cn_eff/Cgd_eff spans 0.558 (ff_cold) to 0.852 (ss_hot) against its window of
+0.5 to 1.0, so the least margin is 0.058 at ff_cold. x follows vdd through the divider, from 0.47 V
+at 1.62 V and -40 C to 0.85 V at 1.98 V. The crossings run no p1db bench, so the stress rows are
+not checked at the three crossings of process, supply and temperature.
 
 Layout
 ------
