@@ -645,3 +645,9 @@ The VSWR bench had never completed a run. Its load parameters used ``pi``, which
 parser does not know in the compatibility mode that the sign-off header selects, so ngspice
 stopped on the netlist at every phase and corner (``make vswr``, run folder build/charac/vswr).
 The bench now spells out the constant, and the same target ran to its end.
+
+The core keeps the stress bound into 50 ohm up to 3 dBm, but not into every 2:1 load at the same
+drive. At tt, Vds of M3 reached 1.995 V into 100 ohm and Vds of M4 1.966 V at 45 degrees, against
+the bound of 1.95 V (``make vswr``, extracted core). At ff_cold the largest was 1.969 V against
+1.98 V. No row holds the mismatched load, so the design was not changed for it, and the datasheet
+tells the reader to back the drive off if the load can reach 2:1 on its high side.
