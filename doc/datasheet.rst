@@ -119,9 +119,10 @@ the input. Its figures are averages over the last 8.5 ns of the 43.5 ns record.
    :start-after: .. begin operating
    :end-before: .. end operating
 
-The headroom budget places x between 0.35 and 0.40 V. It holds at tt and ss_cold only (0.47 V at
-ss_hot, 0.32 V at ff_cold), because the vcas diode drifts more with temperature than M3 does. The
-op1db row still holds at both ss corners.
+vcas comes from a divider at 0.85 of vdd, so x follows the supply. The tran bench of ``make
+crossings`` (extracted core) reads x at 0.68 V at tt, 0.47 V at ss_cold, 0.52 V at ss_hot and
+0.85 V at ff_cold. This leaves the 0.35 to 0.40 V window of the first headroom budget on purpose,
+because a high x at the high supply keeps Vds of the cascodes within the rated range.
 
 Small-signal response
 ---------------------
