@@ -290,7 +290,39 @@ are compared with the transistors' in the model section.
 Overdrive and device stress
 ---------------------------
 
-STRESS_PLACEHOLDER
+The kit's nfet_01v8 and pfet_01v8 models hold up to 1.95 V across any two terminals. The IP holds
+every device that carries RF (the core, the balun and the detector) within 1.95 V, or within the
+corner's supply where that is higher (1.98 V at ff_cold), from idle up to 3 dBm of output at every
+corner. The drains idle at vdd through the centre tap and swing above it, so near 3 dBm the
+cascodes M3 and M4 carry the most. Each cascode gate is fed from vcas through 2 kohm and held by 1.4 pF, and vcas
+sits at 0.85 of vdd, so x is highest at the high supply, where the drains swing highest.
+
+The p1db bench takes the peak of every terminal pair over the settled cycles of each drive level
+and names the device. The figures below come from ``signoff sim signoff/cacao_drive.toml p1db
+--corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 3`` (run folder build/charac/p1db, extracted
+core). The stress at 3 dBm is the largest from idle up to 3 dBm of output, which the project rows
+stress and stress_ff hold. The absolute maximum input is the available input power at which the
+first device reaches the bound, interpolated between drive levels.
+
+==============================================  ===========  ===========  ===========  ===========
+Figure (p1db bench, extracted core)             tt           ss_cold      ss_hot       ff_cold
+==============================================  ===========  ===========  ===========  ===========
+Bound (V)                                       1.95         1.95         1.95         1.98
+Stress up to 3 dBm output (V)                   1.795 (M3)   1.923 (M3)   1.844 (M3)   1.774 (xmcs)
+Input for 3 dBm output (dBm)                    -11.9        -12.5        -10.2        -14.2
+Stress at the 1 dB point (V)                    2.13 (M3)    2.21 (M3)    2.04 (M3)    2.00 (M3)
+Input 1 dB point (dBm)                          -7.5         -9.0         -7.2         -10.2
+Absolute maximum input (dBm)                    -10.3        -12.3        -9.1         -10.5
+==============================================  ===========  ===========  ===========  ===========
+
+The absolute maximum input of the IP is -12.3 dBm of available power, set by ss_cold. Every stress
+figure is Vds, and xmcs is the balun's common-source device, which carries the most at ff_cold up
+to -14 dBm of input. At the 1 dB point every corner is beyond the bound, by up to 0.26 V at
+ss_cold, so the 1 dB point itself lies outside the rated range. Note that at ss_cold the 3 dBm
+point lies only 0.2 dB below the absolute maximum input, so you should hold the input at or below
+-12.3 dBm unless you know the corner. OP1dB, the top of the compression curve and every figure
+of the overdrive below rest on the device model outside its rated range.
+The bench reads Vds, Vgs and Vgd, and the drain-to-body junctions are not part of the bound.
 
 Mismatched load
 ~~~~~~~~~~~~~~~
