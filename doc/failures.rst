@@ -651,3 +651,8 @@ drive. At tt, Vds of M3 reached 1.995 V into 100 ohm and Vds of M4 1.966 V at 45
 the bound of 1.95 V (``make vswr``, extracted core). At ff_cold the largest was 1.969 V against
 1.98 V. No row holds the mismatched load, so the design was not changed for it, and the datasheet
 tells the reader to back the drive off if the load can reach 2:1 on its high side.
+
+The crossings script titled its table "on the schematic", although every case simulates the
+extracted driver_core, as the netlists in each case's run folder show (``make crossings``, run
+folder build/charac/crossings). The title now says that driver_core is extracted. The worth,
+cmloop, noise, offset and overdrive benches ran on the self-biased core without change.
