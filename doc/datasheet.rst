@@ -249,21 +249,21 @@ the package, with driver_core extracted and the other blocks from their schemati
 load and pd pin resistors are noiseless, so the noise figure is the IP's own against a 50 ohm
 source at 290 K. The output density is the noise power per hertz delivered into the 50 ohm load.
 
-==============================================  =======  =======  =======  =======
-Figure (make noise, extracted core)             tt       ss_cold  ss_hot   ff_cold
-==============================================  =======  =======  =======  =======
-Noise figure at 2.44 GHz (dB)                   7.46     6.36     8.70     6.35
-Output density at 2.44 GHz (dBm/Hz)             -152.4   -153.1   -152.5   -151.4
-Output density, greatest 2.0 to 3.0 GHz         -152.4   -152.4   -151.8   -150.9
-Output density, least 2.0 to 3.0 GHz            -156.5   -157.9   -156.9   -156.4
-Poly resistors that make noise                  13 / 13  13 / 13  13 / 13  13 / 13
-Share of the output noise from poly (%)         20.3     19.6     18.6     20.1
-==============================================  =======  =======  =======  =======
+==================================================  =======  =======  =======  =======
+Figure (make noise, extracted core)                 tt       ss_cold  ss_hot   ff_cold
+==================================================  =======  =======  =======  =======
+Noise figure at 2.44 GHz (dB)                       7.46     6.36     8.70     6.35
+Output density at 2.44 GHz (dBm/Hz)                 -152.4   -153.1   -152.5   -151.4
+Output density, greatest 2.0 to 3.0 GHz (dBm/Hz)    -152.4   -152.4   -151.8   -150.9
+Output density, least 2.0 to 3.0 GHz (dBm/Hz)       -156.5   -157.9   -156.9   -156.4
+Poly resistors that make noise                      13 / 13  13 / 13  13 / 13  13 / 13
+Share of the output noise from poly (%)             20.3     19.6     18.6     20.1
+==================================================  =======  =======  =======  =======
 
 The run is small signal, so these figures say nothing of the noise under drive, where the core
 compresses and the devices' noise is mixed by the carrier. Every poly resistor of the IP makes
 noise in the run (poly_resistors_noisy of poly_resistors), the two cascode gate feeds of the
-extracted core among them, and the balun's load resistors are the loudest. The output density
+extracted core among them, and the balun's two load resistors are the loudest of them. The output density
 peaks with the gain, at 2.43 GHz at tt, 2.31 GHz at the ss corners and 2.56 GHz at ff_cold, and is
 least at the edge of the band farther from that peak.
 
