@@ -165,30 +165,38 @@ drains, and the results table gives it against its window of 0.5 to 1.0. Mismatc
 by well under 1 %, because Cgd has no mismatch term in the kit.
 
 ``make worth`` runs the worth bench at each corner on the schematic core (``--schematic``),
-because it sets the Cn units to 1 aF by their schematic names. It holds one copy of the circuit on
-the package and one on an ideal ground, the latter labelled so, and takes the input admittance
-of each core in circuit from the differential gate currents.
+because it sets the Cn units to 1 aF by their schematic names. The schematic carries the drawn
+junction areas of the core but not its wiring. The bench holds one copy of the circuit on the
+package and one on an ideal ground, the latter labelled so, and takes the input admittance of each
+core in circuit from the differential gate currents.
 
 ============================================  ===============  ===============  ===============  ===============
 Figure (make worth, schematic core)           tt               ss_cold          ss_hot           ff_cold
 ============================================  ===============  ===============  ===============  ===============
-Gain with / without Cn, package (dB)          14.63 / 14.60    15.92 / 15.87    13.64 / 13.60    15.83 / 15.83
-Gain with / without Cn, ideal ground (dB)     14.41 / 14.37    15.53 / 15.49    13.27 / 13.25    15.75 / 15.75
-S12 with / without Cn, package (dB)           -61.7 / -62.6    -59.7 / -60.2    -60.5 / -60.9    -60.8 / -61.1
-S12 with / without Cn, ideal ground (dB)      -91.9 / -79.9    -104.2 / -82.0   -104.9 / -82.2   -92.0 / -83.9
-Input C per gate with / without Cn (fF)       360 / 364        358 / 362        347 / 349        370 / 370
-Input G per gate, ideal ground (mS)           0.024 / 0.110    0.003 / 0.125    0.006 / 0.152    0.003 / 0.010
-Input G per gate, package (mS)                0.018 / 0.089    0.002 / 0.112    0.004 / 0.142    -0.007 / -0.016
+Gain with / without Cn, package (dB)          14.71 / 14.58    15.86 / 15.67    13.60 / 13.44    16.84 / 16.70
+Gain with / without Cn, ideal ground (dB)     14.46 / 14.33    15.45 / 15.28    13.22 / 13.08    16.71 / 16.58
+S12 with / without Cn, package (dB)           -60.7 / -62.6    -58.9 / -59.5    -59.6 / -60.2    -59.7 / -60.2
+S12 with / without Cn, ideal ground (dB)      -85.7 / -73.5    -99.3 / -76.4    -99.9 / -76.8    -81.5 / -73.3
+Input C per gate with / without Cn (fF)       363 / 391        359 / 383        348 / 366        389 / 432
+Input G per gate, ideal ground (mS)           0.027 / 0.104    0.008 / 0.139    0.010 / 0.167    -0.050 / -0.146
+Input G per gate, package (mS)                0.017 / 0.060    0.006 / 0.115    0.009 / 0.150    -0.087 / -0.242
 ============================================  ===============  ===============  ===============  ===============
 
-On the ideal ground Cn improves S12 by 8 to 23 dB, which is the core's own reverse path. On the
-package the grounds set S12 near -60 dB, and Cn changes it by at most 1 dB, slightly for the
-worse, because the ground path dominates and adds with another phase. Cn moves the gain by under
-0.1 dB and cuts the input conductance of each gate by a factor of 3 to 37 on the ideal ground.
-The S12 row would be met without Cn too. On the package at ff_cold each gate shows a small negative
-conductance with or without Cn (about -140 kohm), which the balun's low drive resistance swamps.
-The balun drives each gate from a low impedance, so even a Cn ten times too large leaves the loop
-through both capacitors far below unity in this topology.
+The cascode gates are no longer AC grounds. Each is held by 1.4 pF behind 2 kohm and follows a
+few percent of its own drain, so part of the drain swing reaches x through the cascode and the
+core's own reverse path is larger than with a fixed gate. On the ideal ground S12 without Cn is
+-73 to -77 dB, and Cn improves it by 8 dB at ff_cold, 12 dB at tt and 23 dB at the ss corners.
+On the package the grounds set S12 near -60 dB, and Cn changes it by at most 1.8 dB, slightly for
+the worse, because the ground path dominates and adds with another phase. The S12 row would be
+met without Cn too. Cn adds 0.13 to 0.19 dB of gain and takes 18 to 42 fF off the input
+capacitance of each gate.
+
+At ff_cold each gate shows a negative input conductance with or without Cn, -0.087 mS on the
+package (about -11 kohm) and -0.24 mS without Cn (about -4 kohm). Cn reduces it by a factor of
+about 3 but does not remove it. The balun drives each gate from its tank of about 130 ohm, which
+swamps a negative resistance of some kohm, so the loop through both capacitors stays far below
+unity in this topology. At the other corners Cn cuts the positive input conductance of each gate
+by a factor of 4 to 18 on the ideal ground.
 
 Stability
 ---------
@@ -211,24 +219,54 @@ The pair has no tail and the transformer passes no common mode to rf_out, so a c
 oscillation would show in neither mu nor the output. ``make cmloop`` measures the common-mode
 loop of the driver in the whole circuit on the package, with identical probes in both gate lines
 driven in common mode (Middlebrook's general result from two injections), and the common-mode
-resistance at the two drains.
+resistance at the two drains. In common mode the two cascode gates move together, each behind its
+2 kohm from vcas, so the loop now also passes through the gate holds and the divider.
 
 ==========================================  =======  =======  =======
 Figure (make cmloop, extracted core)        tt       ss_cold  ff_cold
 ==========================================  =======  =======  =======
-Loop gain at 10 MHz (dB)                    -43.5    -43.1    -41.6
-Largest loop gain (dB)                      -15.8    -15.0    -14.0
+Loop gain at 10 MHz (dB)                    -43.0    -42.3    -41.4
+Largest loop gain (dB)                      -15.4    -14.5    -13.3
 at (GHz)                                    1.03     0.96     2.48
-Gain margin (dB)                            16.6     15.6     16.0
-Least drain common-mode resistance (ohm)    -1.6     -3.5     -2.6
-at (GHz)                                    10.9     10.1     2.54
+Unity-gain crossings                        0        0        0
+Gain margin (dB)                            15.9     15.0     14.9
+Least drain common-mode resistance (ohm)    0.10     -1.28    -2.79
+at (GHz)                                    2.32     10.9     2.48
 ==========================================  =======  =======  =======
 
-The common-mode loop stays at least 14 dB below unity at every frequency and corner run, so it has
-no phase margin to give. It rose to about +9 dB near 1 GHz, from the 1 nH supply bond with the
-20 pF supply decoupling, while the balun's tanks still returned to vdd, and the tanks now return to
-vss_in (see Design failures). The drain common-mode resistance is slightly negative at a few
-frequencies, so you must not load the drains in common mode with a low-loss resonance there.
+The common-mode loop stays at least 13 dB below unity at every frequency and corner run, so it
+never crosses unity and has no phase margin to give. It rose to about +9 dB near 1 GHz, from the
+1 nH supply bond with the 20 pF supply decoupling, while the balun's tanks still returned to vdd,
+and the tanks now return to vss_in (see Design failures). The drain common-mode resistance falls
+to about zero at tt and is slightly negative at ss_cold (near 11 GHz) and at ff_cold, where its
+least value of -2.8 ohm lies in the band at 2.48 GHz. You must not load the drains in common mode
+with a low-loss resonance near the carrier or near 11 GHz.
+
+Noise
+-----
+
+``make noise`` runs the noise bench at every corner: an ngspice .noise run of the whole circuit on
+the package, with driver_core extracted and the other blocks from their schematics. The source,
+load and pd pin resistors are noiseless, so the noise figure is the IP's own against a 50 ohm
+source at 290 K. The output density is the noise power per hertz delivered into the 50 ohm load.
+
+==================================================  =======  =======  =======  =======
+Figure (make noise, extracted core)                 tt       ss_cold  ss_hot   ff_cold
+==================================================  =======  =======  =======  =======
+Noise figure at 2.44 GHz (dB)                       7.46     6.36     8.70     6.35
+Output density at 2.44 GHz (dBm/Hz)                 -152.4   -153.1   -152.5   -151.4
+Output density, greatest 2.0 to 3.0 GHz (dBm/Hz)    -152.4   -152.4   -151.8   -150.9
+Output density, least 2.0 to 3.0 GHz (dBm/Hz)       -156.5   -157.9   -156.9   -156.4
+Poly resistors that make noise                      13 / 13  13 / 13  13 / 13  13 / 13
+Share of the output noise from poly (%)             20.3     19.6     18.6     20.1
+==================================================  =======  =======  =======  =======
+
+The run is small signal, so these figures say nothing of the noise under drive, where the core
+compresses and the devices' noise is mixed by the carrier. Every poly resistor of the IP makes
+noise in the run (poly_resistors_noisy of poly_resistors), the two cascode gate feeds of the
+extracted core among them, and the balun's two load resistors are the loudest of them. The output density
+peaks with the gain, at 2.43 GHz at tt, 2.31 GHz at the ss corners and 2.56 GHz at ff_cold, and is
+least at the edge of the band farther from that peak.
 
 Compression
 -----------
@@ -253,35 +291,103 @@ are compared with the transistors' in the model section.
 Overdrive and device stress
 ---------------------------
 
-``make overdrive`` runs the overdrive bench at each corner: -20 dBm, then +10 dBm for 40 ns with
-1 ns ramps, then -20 dBm again for 200 ns. Recovery runs from the end of the falling ramp until
-the output tone stays within 0.1 dB of its level before the overdrive.
+The kit's nfet_01v8 and pfet_01v8 models hold up to 1.95 V across any two terminals. The IP holds
+every device that carries RF (the core, the balun and the detector) within 1.95 V, or within the
+corner's supply where that is higher (1.98 V at ff_cold), from idle up to 3 dBm of output at every
+corner. The drains idle at vdd through the centre tap and swing above it, so near 3 dBm the
+cascodes M3 and M4 carry the most. Each cascode gate is fed from vcas through 2 kohm and held by 1.4 pF, and vcas
+sits at 0.85 of vdd, so x is highest at the high supply, where the drains swing highest.
+
+The p1db bench takes the peak of every terminal pair over the settled cycles of each drive level
+and names the device. The figures below come from ``signoff sim signoff/cacao_drive.toml p1db
+--corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 3`` (run folder build/charac/p1db, extracted
+core). The stress at 3 dBm is the largest from idle up to 3 dBm of output, which the project rows
+stress and stress_ff hold. The absolute maximum input is the available input power at which the
+first device reaches the bound, interpolated between drive levels.
+
+==============================================  ===========  ===========  ===========  ===========
+Figure (p1db bench, extracted core)             tt           ss_cold      ss_hot       ff_cold
+==============================================  ===========  ===========  ===========  ===========
+Bound (V)                                       1.95         1.95         1.95         1.98
+Stress up to 3 dBm output (V)                   1.795 (M3)   1.923 (M3)   1.844 (M3)   1.774 (xmcs)
+Input for 3 dBm output (dBm)                    -11.9        -12.5        -10.2        -14.2
+Stress at the 1 dB point (V)                    2.13 (M3)    2.21 (M3)    2.04 (M3)    2.00 (M3)
+Input 1 dB point (dBm)                          -7.5         -9.0         -7.2         -10.2
+Absolute maximum input (dBm)                    -10.3        -12.3        -9.1         -10.5
+==============================================  ===========  ===========  ===========  ===========
+
+The absolute maximum input of the IP is -12.3 dBm of available power, set by ss_cold. Every stress
+figure is Vds, and xmcs is the balun's common-source device, which carries the most at ff_cold up
+to -14 dBm of input. At the 1 dB point every corner is beyond the bound, by up to 0.26 V at
+ss_cold, so the 1 dB point itself lies outside the rated range. Note that at ss_cold the 3 dBm
+point lies only 0.2 dB below the absolute maximum input, so you should hold the input at or below
+-12.3 dBm unless you know the corner. OP1dB, the top of the compression curve and every figure
+of the overdrive below rest on the device model outside its rated range.
+The bench reads Vds, Vgs and Vgd, and the drain-to-body junctions are not part of the bound.
+
+Mismatched load
+~~~~~~~~~~~~~~~
+
+``make vswr`` runs the vswr bench at tt and ff_cold, each at eight phases of a 2:1 load
+(``signoff sim signoff/cacao_drive.toml vswr --corner tt,ff_cold --samples 0 -j 3 --at
+load_phase=0,45,...,315``, run folder build/charac/vswr, extracted core). The bench first finds the
+drive that gives 3 dBm into 50 ohm, -11.88 dBm at tt and -14.17 dBm at ff_cold, then replaces the
+load with a series R, L and 1 pF that has a reflection of 1/3 at the given phase at 2.44 GHz, and
+reads the last 195 cycles of a 123 ns record. The stress is the largest voltage across two
+terminals of any device that carries RF, with the device named, and the spurious line is the
+largest line at rf_out off DC and off every harmonic of the carrier.
+
+======  ==============  =======  =============  =======  =======  =============  =======
+Phase   Load (ohm)      tt out   tt stress      tt spur  ff out   ff stress      ff spur
+======  ==============  =======  =============  =======  =======  =============  =======
+0       100.0           2.84     1.995 (M3)     -103     3.31     1.969 (M3)     -107
+45      69.5+36.8j      3.75     1.966 (M4)     -87      3.70     1.939 (M4)     -85
+90      40.0+30.0j      3.58     1.936 (M4)     -89      3.30     1.899 (M4)     -88
+135     28.1+14.9j      3.03     1.795 (M4)     -85      2.60     1.775 (xmcs)   -81
+180     25.0            1.93     1.589 (xmcs)   -91      1.66     1.776 (xmcs)   -99
+225     28.1-14.9j      1.19     1.590 (xmcs)   -97      1.32     1.776 (xmcs)   -97
+270     40.0-30.0j      1.12     1.667 (M3)     -97      1.58     1.775 (xmcs)   -97
+315     69.5-36.8j      1.72     1.828 (M3)     -94      2.36     1.814 (M3)     -99
+======  ==============  =======  =============  =======  =======  =============  =======
+
+The output is the power delivered into the mismatched load (dBm), the stress is in volts with its
+device (Vds in every case), and the spurious line is in dBc against the carrier at rf_out. xmcs
+is the balun's common-source device.
+
+At tt the 2:1 load drives the core beyond the rated range at two phases: Vds of M3 reaches
+1.995 V into 100 ohm and Vds of M4 1.966 V at 45 degrees, against the bound of 1.95 V. At ff_cold
+the largest is 1.969 V into 100 ohm, 0.011 V under the bound of 1.98 V. A load above 50 ohm
+raises the drain swing for the same drive, so if your load can reach 2:1 on its high side, you must
+back the drive off from the 3 dBm point. No spurious line comes within 81 dBc of the carrier at any
+phase or corner, so the driver shows no sign of oscillation into the mismatch. These lines lie
+near the numerical floor of the record: most sit 200 MHz below the carrier or at the edge of its
+window skirt, and one at ff_cold lies at 75 GHz.
+
+Overdrive
+~~~~~~~~~
+
+``make overdrive`` runs the overdrive bench at each corner on the package: -20 dBm, then +10 dBm
+for 40 ns with 1 ns ramps, then -20 dBm again for 200 ns. Recovery runs from the end of the falling
+ramp until the output tone stays within 0.1 dB of its level before the overdrive. The bench
+records the cascode M3 alone, peak over the whole pulse with its ramps.
 
 ==========================================  =======  =======  =======  =======
 Figure (make overdrive, extracted core)     tt       ss_cold  ss_hot   ff_cold
 ==========================================  =======  =======  =======  =======
-Supply current at -20 dBm (mA)              12.2     11.3     11.6     13.0
-Supply current at +10 dBm (mA)              31.3     30.7     28.6     34.5
-Output at +10 dBm input (dBm)               10.9     11.1     10.6     10.7
-Vds of M3, peak at +10 dBm input (V)        3.98     3.89     3.45     4.86
-Recovery after the drive falls (ns)         34       38       41       24
+Supply current at -20 dBm (mA)              12.1     11.2     11.5     13.3
+Supply current at +10 dBm (mA)              31.5     28.6     26.4     36.3
+Output at +10 dBm input (dBm)               11.1     10.5     9.8      11.6
+Vds of M3, peak at +10 dBm input (V)        3.84     3.60     3.06     4.73
+Vgd of M3, peak at +10 dBm input (V)        3.21     2.85     2.37     4.22
+Recovery after the drive falls (ns)         34       40       42       23
 ==========================================  =======  =======  =======  =======
 
 The class-A pair draws more than twice its idle current when it is driven into saturation, and
-its output tone returns within 0.1 dB of its earlier level 24 to 41 ns after the drive falls.
-
-The drains idle at vdd through the centre tap and swing above it, so the cascodes carry more than
-the 1.8 V for which the kit makes nfet_01v8. The p1db bench takes the peak over the settled cycles
-of each level, interpolated at 3 dBm of output and at its top level, which is -7 dBm of input at
-tt, -9 dBm at ss_cold and -8 dBm at ss_hot and ff_cold.
-
-.. include:: results.rst
-   :start-after: .. begin stress
-   :end-before: .. end stress
-
-The rated 3 dBm operation already exceeds 1.8 V of Vds at every corner, and the stress grows
-fast past the 1 dB point. The specification restricts the design to the 1.8 V devices, so this is
-stated here and not designed out. You should keep the drive below the input 1 dB point in use.
+its output tone returns within 0.1 dB of its earlier level 23 to 42 ns after the drive falls. The
+self-biased cascode does not protect the core at this drive. Vds of M3 reaches 3.1 to 4.7 V and
+Vgd 2.4 to 4.2 V, far beyond the kit's rated range, so every figure of this table is an
+extrapolation of the device model and says nothing of the device's life. You must keep the input
+below the absolute maximum above in use, and +10 dBm is not a rating.
 
 Complex-envelope model
 ----------------------
@@ -421,16 +527,16 @@ With no drive the two followers differ by their mismatch alone. ``make offset`` 
 vdet_ref at the operating point and over a short transient from it, in 100 fixed-seed mismatch
 samples (seeds 1 to 100) at tt and at ss_cold.
 
-==========================================  =======  =======
-Offset with no drive (make offset, mV)      tt       ss_cold
-==========================================  =======  =======
-Mean over 100 samples                       -0.38    -0.39
-Sigma                                       3.39     3.41
-Largest sample, magnitude                   9.13     9.17
-==========================================  =======  =======
+=======================================================  =======  =======
+Offset with no drive (make offset, extracted core, mV)   tt       ss_cold
+=======================================================  =======  =======
+Mean over 100 samples                                    -0.45    -0.45
+Sigma                                                    3.51     3.52
+Largest sample, magnitude                                9.55     9.57
+=======================================================  =======  =======
 
 At tt the reading is 0.20 mV at -24.8 dBm of output, 20.5 mV at -4.9 dBm and 117 mV at 3.0 dBm
-(p1db bench). Three sigma of offset (10 mV) is therefore about 9 % of the reading at 3 dBm, and one
+(p1db bench). Three sigma of offset (10.5 mV) is therefore about 9 % of the reading at 3 dBm, and one
 sigma equals the reading near -13 dBm of output. To read low levels, you can take vdet - vdet_ref once with the IP
 running (pd low) and no drive at rf_in, and subtract it.
 
@@ -443,37 +549,57 @@ the pd edge until the supply current stays within 2 % of its final value, and th
 rf_out and in the drain common mode over the last 400 ns. The tran and p1db benches start from the
 operating point with pd low, so the power-up transient belongs to this bench alone.
 
+With pd high a driven input still turns the balun's two devices on, through the common-gate source
+and the coupling MIM of the common-source gate. A pfet header gated by pd therefore cuts the
+balun's loads off from vdd in power-down. The pddrive bench holds pd high through 1 kohm, drives
+rf_in with +5 dBm available from 50 ohm at 2.44 GHz into a 50 ohm load, and averages the supply
+current over the last 48 cycles of a 60 ns record. The project row pd_drive holds it to 10 uA.
+
+==============================================  =======  =======  =======  =======
+Figure (pddrive bench, extracted core)          tt       ss_cold  ss_hot   ff_cold
+==============================================  =======  =======  =======  =======
+Supply current, pd high, +5 dBm input (uA)      0.42     0.005    0.69     0.11
+Peak at rf_out (mV)                             5.3      5.9      6.5      4.9
+==============================================  =======  =======  =======  =======
+
+These figures come from ``signoff sim signoff/cacao_drive.toml pddrive --corner CORNER --samples 0
+-j 3``, one run a corner. The row is met at every corner, by a factor of 14 or more. Before the
+header was added, the same drive drew 2.0 mA at tt (see "Supply current in power-down under
+drive" in Design failures). A peak of 4.9 to 6.5 mV still reaches rf_out in power-down, about -36
+to -34 dBm into 50 ohm if it were all carrier, so the IP attenuates the input by roughly 40 dB
+when it is off.
+
 Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block once at the crossings of the
-specification's ranges, on the schematic and extracted core. The process, supply and temperature
-crossings come from the configuration benches/charac.toml. The core bench holds no package, so
-the package crossings leave it out. Every bench ran, and no case misses a row of the
-specification or of the project.
+specification's ranges, with driver_core extracted and the other blocks from their schematics.
+The process, supply and temperature crossings come from the configuration benches/charac.toml.
+The core bench holds no package, so the package crossings leave it out. Every bench ran, and no
+case misses a row of the specification or of the project.
 
 ============================================  ======  =======  =======  =======  ======  ======  =====
 Case (make crossings, extracted core)         Gain    S12      mu       K        Cn      Tone    x
 ============================================  ======  =======  =======  =======  ======  ======  =====
-tt                                            15.2    -57.0    1.068    17.82    0.752   15.1    0.39
-ss_cold                                       16.0    -55.4    1.056    16.16    0.920   16.0    0.38
-ss_hot                                        13.7    -56.0    1.060    23.19    0.911   13.7    0.47
-ff_cold                                       16.8    -57.3    1.068    10.14    0.616   16.8    0.32
-ss, 1.62 V, -40 C, R and C low                14.4    -55.8    1.068    14.11    0.666   14.4    0.38
-ff, 1.62 V, 85 C, R and C low                 11.5    -57.3    1.068    23.31    0.613   11.5    0.35
-ff, 1.98 V, -40 C, R and C high               18.6    -56.4    1.052    11.65    0.850   18.6    0.32
-tt, k = 0.5                                   15.2    -50.0    1.068    8.99     --      15.2    0.39
-tt, 1 nH RF grounds                           15.5    -48.8    1.031    7.00     --      15.5    0.39
-tt, k = 0.5 and 1 nH RF grounds               15.7    -42.4    1.068    3.66     --      --      --
-ss_cold, k = 0.5                              16.1    -47.4    1.068    7.76     --      16.1    0.38
-ss_cold, 1 nH RF grounds                      16.4    -46.7    1.024    6.36     --      16.4    0.38
-ss_cold, k = 0.5 and 1 nH RF grounds          16.7    -39.4    1.056    3.13     --      --      --
-ss_hot, k = 0.5                               13.8    -48.2    1.068    11.14    --      13.8    0.47
-ss_hot, 1 nH RF grounds                       14.1    -47.5    1.024    8.84     --      14.1    0.47
-ss_hot, k = 0.5 and 1 nH RF grounds           14.3    -40.2    1.060    4.49     --      --      --
-ff_cold, k = 0.5                              16.8    -51.6    1.068    5.28     --      16.8    0.32
-ff_cold, 1 nH RF grounds                      17.1    -49.2    1.040    4.36     --      17.1    0.32
-ff_cold, k = 0.5 and 1 nH RF grounds          17.3    -43.9    1.068    2.19     --      --      --
+tt                                            14.9    -57.7    1.068    21.86    0.691   14.9    0.68
+ss_cold                                       15.7    -56.0    1.058    19.58    0.839   15.7    0.47
+ss_hot                                        13.4    -56.7    1.061    27.85    0.852   13.4    0.52
+ff_cold                                       17.4    -57.1    1.068    13.14    0.558   17.4    0.85
+ss, 1.62 V, -40 C, R and C low                14.0    -56.6    1.068    18.35    0.586   14.0    0.47
+ff, 1.62 V, 85 C, R and C low                 11.3    -57.8    1.068    29.80    0.573   11.3    0.60
+ff, 1.98 V, -40 C, R and C high               19.3    -56.3    1.052    13.54    0.788   19.2    0.85
+tt, k = 0.5                                   15.0    -50.2    1.068    11.07    --      15.0    0.68
+tt, 1 nH RF grounds                           15.3    -49.2    1.032    8.29     --      15.3    0.68
+tt, k = 0.5 and 1 nH RF grounds               15.5    -42.5    1.068    4.42     --      --      --
+ss_cold, k = 0.5                              15.8    -47.9    1.068    9.55     --      15.8    0.47
+ss_cold, 1 nH RF grounds                      16.1    -47.3    1.024    7.44     --      16.1    0.47
+ss_cold, k = 0.5 and 1 nH RF grounds          16.4    -39.9    1.060    3.80     --      --      --
+ss_hot, k = 0.5                               13.5    -48.7    1.068    13.58    --      13.5    0.52
+ss_hot, 1 nH RF grounds                       13.8    -48.1    1.025    10.27    --      13.8    0.52
+ss_hot, k = 0.5 and 1 nH RF grounds           14.0    -40.7    1.063    5.39     --      --      --
+ff_cold, k = 0.5                              17.5    -50.7    1.068    6.69     --      17.4    0.85
+ff_cold, 1 nH RF grounds                      17.7    -48.6    1.041    5.38     --      17.6    0.85
+ff_cold, k = 0.5 and 1 nH RF grounds          17.9    -42.9    1.068    2.69     --      --      --
 ============================================  ======  =======  =======  =======  ======  ======  =====
 
 Gain and S12 (dB) are at 2.44 GHz, mu is the least from 0.1 to 10 GHz, K the least where the gain
@@ -483,10 +609,12 @@ and 1 nH RF grounds come from the project row mu_coupled, which runs the sp benc
 of each case, so they hold both package crossings at once.
 
 The two package crossings together go beyond the ranges of the plan, and the IP stays
-unconditionally stable there, with K in band of 2.19 at ff_cold. The ff crossing at 1.62 V and
-85 C has the least gain (11.5 dB), and the ff crossing with high capacitors has the greatest
-(18.6 dB) and a ratio of 0.85. x falls to 0.32 V at the ff crossing with high capacitors, as at
-ff_cold.
+unconditionally stable there, with K in band of 2.69 at ff_cold. The ff crossing at 1.62 V and
+85 C has the least gain (11.3 dB), and the ff crossing with high capacitors has the greatest
+(19.3 dB). The ratio Cn_eff/Cgd_eff spans 0.558 (ff_cold) to 0.852 (ss_hot) against its window of
+0.5 to 1.0, so the least margin is 0.058 at ff_cold. x follows vdd through the divider, from 0.47 V
+at 1.62 V and -40 C to 0.85 V at 1.98 V. The crossings run no p1db bench, so the stress rows are
+not checked at the three crossings of process, supply and temperature.
 
 Layout
 ------

@@ -637,3 +637,22 @@ drawn wiring on x and the drains (24 and 63 fF a side) lets the drain pull furth
 peak than on the schematic. The divider's top leg was shortened from 36 to 28 um, which puts vcas
 at 0.85 of vdd and x about 50 mV higher. The same benches then gave 1.795, 1.923, 1.844 and
 1.774 V, with OP1dB at 5.69 and 5.26 dBm at ss_cold and ss_hot and PAE at tt of 8.17 %.
+
+Characterisation of the self-biased core
+----------------------------------------
+
+The VSWR bench had never completed a run. Its load parameters used ``pi``, which the parameter
+parser does not know in the compatibility mode that the sign-off header selects, so ngspice
+stopped on the netlist at every phase and corner (``make vswr``, run folder build/charac/vswr).
+The bench now spells out the constant, and the same target ran to its end.
+
+The core keeps the stress bound into 50 ohm up to 3 dBm, but not into every 2:1 load at the same
+drive. At tt, Vds of M3 reached 1.995 V into 100 ohm and Vds of M4 1.966 V at 45 degrees, against
+the bound of 1.95 V (``make vswr``, extracted core). At ff_cold the largest was 1.969 V against
+1.98 V. No row holds the mismatched load, so the design was not changed for it, and the datasheet
+tells the reader to back the drive off if the load can reach 2:1 on its high side.
+
+The crossings script titled its table "on the schematic", although every case simulates the
+extracted driver_core, as the netlists in each case's run folder show (``make crossings``, run
+folder build/charac/crossings). The title now says that driver_core is extracted. The worth,
+cmloop, noise, offset and overdrive benches ran on the self-biased core without change.
