@@ -656,3 +656,11 @@ The crossings script titled its table "on the schematic", although every case si
 extracted driver_core, as the netlists in each case's run folder show (``make crossings``, run
 folder build/charac/crossings). The title now says that driver_core is extracted. The worth,
 cmloop, noise, offset and overdrive benches ran on the self-biased core without change.
+
+With vcas at 0.85 of vdd, ``make vswr`` (extracted core, 3 dBm into 50 ohm, then a 2:1 load at
+eight phases) put 1.995 V across M3 into 100 ohm and 1.966 V across M4 at 45 degrees at tt. The top
+leg was shortened again, to 21.5 um, for vcas at 0.88 of vdd. The p1db bench at the four corners
+(``signoff sim signoff/cacao_drive.toml p1db tran --corner tt,ss_cold,ss_hot,ff_cold --samples
+0``, extracted core) then gave a stress of 1.745, 1.883, 1.801 and 1.772 V, OP1dB of 5.60 and
+5.16 dBm at ss_cold and ss_hot and PAE at tt of 8.16 %, and the vswr bench at tt gave at most
+1.945 V, into 100 ohm.

@@ -292,10 +292,26 @@ def ordered(rows):
     return sorted(rows, key=lambda row: order.get(row["name"], len(order)))
 
 
+# figures that a post leaves out, with the words that stand in the table instead
+OMITTED = {"stress_bound_pin_dbm": "beyond the sweep"}
+
+
+def figure_cell(runs, bench, log, name, corner, style):
+    try:
+        return formatted(runs.figure(bench, log, name, corner), style)
+    except TableError:
+        if name not in OMITTED:
+            raise
+        path = runs.folder / bench / corner / log
+        if f"{name} left out" not in path.read_text():
+            raise
+        return OMITTED[name]
+
+
 def figure_table(runs, corners, entries, title):
     lines = []
     for bench, log, name, label, style in entries:
-        lines.append([label, *(formatted(runs.figure(bench, log, name, corner), style) for corner in corners)])
+        lines.append([label, *(figure_cell(runs, bench, log, name, corner, style) for corner in corners)])
     return simple_table([title, *corners], lines)
 
 
