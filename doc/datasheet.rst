@@ -3,10 +3,11 @@ cacao-drive datasheet
 
 cacao-drive is a 2.44 GHz differential PA driver for a low-power radio transmitter on SKY130. It
 takes a tone or a modulated carrier from a 50 ohm single-ended source and delivers it to a 50 ohm
-single-ended load with 13.7 to 16.8 dB of power gain over the corners, and its output 1 dB
-compression point lies at 4.5 dBm or more at every corner. It draws 12.2 mA at 1.8 V and 27 C with
-a small input, and reaches 3 dBm of output with 8.2 % power-added efficiency. These figures come
-from the sp, p1db and tran benches of the signoff run, with driver_core extracted.
+single-ended load with 13.5 to 17.7 dB of power gain over the corners, and its output 1 dB
+compression point lies at 5.2 dBm or more at every corner. It draws 12.2 mA at 1.8 V and 27 C with
+a small input, and reaches 3 dBm of output with 8.2 % power-added efficiency and every device that
+carries RF within the kit's rated range. These figures come from the sp, p1db and tran benches of
+the signoff run, with driver_core extracted.
 
 A common-gate/common-source active balun turns the single-ended input into a differential drive,
 and its tuned loads confine the gain to the band.
@@ -49,7 +50,7 @@ vdet_ref  output     detector reference level (the reading is vdet - vdet_ref)
 ========  =========  ===================================================================
 
 To run the IP you feed 50 uA into iref and hold pd low. With pd high the supply current falls to
-a few nA.
+a few nA with no drive, and stays below 1 uA with +5 dBm at rf_in.
 
 Package and operating conditions
 --------------------------------
@@ -87,8 +88,8 @@ Results at every corner
 
 In the whole-circuit runs driver_core is simulated from its extracted layout (capacitance only)
 and the balun, bias and detector from their schematics. The model runs take their parameters from
-block benches with the same netlists. ngspice simulates no device noise in a transient run, and no
-noise figure is given here.
+block benches with the same netlists. ngspice simulates no device noise in a transient run, so the
+noise figure comes from a separate small-signal run (see Noise).
 
 .. include:: results.rst
    :start-after: .. begin source
@@ -157,7 +158,7 @@ each gate to its own internal node, and Cn_eff is Cn1 plus the wiring from the g
 opposite node.
 
 Cn1 and Cn2 are two 3.2 um square MIM units each (about 45 fF per side at nominal capacitance),
-set for Cn_eff/Cgd_eff = 0.75 at tt. The kit computes a MIM as Ca(w + dw)(l + dw), so a small
+which gives Cn_eff/Cgd_eff = 0.69 at tt with the wiring of the stacked row. The kit computes a MIM as Ca(w + dw)(l + dw), so a small
 unit grows by about 18 % with high capacitors while Cgd falls about 3.5 % at ss. The greatest
 ratio is therefore at the ss corners and the least at ff_cold. The core bench measures it from an
 AC run of the extracted driver_core alone, with 60 ohm at each gate and the transformer at the
@@ -170,29 +171,29 @@ junction areas of the core but not its wiring. The bench holds one copy of the c
 package and one on an ideal ground, the latter labelled so, and takes the input admittance of each
 core in circuit from the differential gate currents.
 
-============================================  ===============  ===============  ===============  ===============
-Figure (make worth, schematic core)           tt               ss_cold          ss_hot           ff_cold
-============================================  ===============  ===============  ===============  ===============
-Gain with / without Cn, package (dB)          14.71 / 14.58    15.86 / 15.67    13.60 / 13.44    16.84 / 16.70
-Gain with / without Cn, ideal ground (dB)     14.46 / 14.33    15.45 / 15.28    13.22 / 13.08    16.71 / 16.58
-S12 with / without Cn, package (dB)           -60.7 / -62.6    -58.9 / -59.5    -59.6 / -60.2    -59.7 / -60.2
-S12 with / without Cn, ideal ground (dB)      -85.7 / -73.5    -99.3 / -76.4    -99.9 / -76.8    -81.5 / -73.3
-Input C per gate with / without Cn (fF)       363 / 391        359 / 383        348 / 366        389 / 432
-Input G per gate, ideal ground (mS)           0.027 / 0.104    0.008 / 0.139    0.010 / 0.167    -0.050 / -0.146
-Input G per gate, package (mS)                0.017 / 0.060    0.006 / 0.115    0.009 / 0.150    -0.087 / -0.242
-============================================  ===============  ===============  ===============  ===============
+=========================================  =============  =============  =============  ===============
+Figure (make worth, schematic core)        tt             ss_cold        ss_hot         ff_cold
+=========================================  =============  =============  =============  ===============
+Gain with / without Cn, package (dB)       14.76 / 14.62  15.89 / 15.70  13.64 / 13.48  17.10 / 16.95
+Gain with / without Cn, ideal ground (dB)  14.51 / 14.37  15.48 / 15.31  13.26 / 13.12  16.97 / 16.83
+S12 with / without Cn, package (dB)        -60.7 / -62.6  -58.9 / -59.5  -59.6 / -60.2  -59.6 / -60.1
+S12 with / without Cn, ideal ground (dB)   -85.5 / -73.3  -99.3 / -76.2  -99.9 / -76.6  -81.2 / -73.0
+Input C per gate with / without Cn (fF)    363 / 392      358 / 383      348 / 367      391 / 438
+Input G per gate, ideal ground (mS)        0.027 / 0.104  0.008 / 0.140  0.011 / 0.169  -0.056 / -0.161
+Input G per gate, package (mS)             0.017 / 0.060  0.006 / 0.116  0.009 / 0.151  -0.095 / -0.263
+=========================================  =============  =============  =============  ===============
 
 The cascode gates are no longer AC grounds. Each is held by 1.4 pF behind 2 kohm and follows a
 few percent of its own drain, so part of the drain swing reaches x through the cascode and the
 core's own reverse path is larger than with a fixed gate. On the ideal ground S12 without Cn is
 -73 to -77 dB, and Cn improves it by 8 dB at ff_cold, 12 dB at tt and 23 dB at the ss corners.
-On the package the grounds set S12 near -60 dB, and Cn changes it by at most 1.8 dB, slightly for
+On the package the grounds set S12 near -60 dB, and Cn changes it by at most 1.9 dB, slightly for
 the worse, because the ground path dominates and adds with another phase. The S12 row would be
-met without Cn too. Cn adds 0.13 to 0.19 dB of gain and takes 18 to 42 fF off the input
+met without Cn too. Cn adds 0.14 to 0.19 dB of gain and takes 19 to 47 fF off the input
 capacitance of each gate.
 
-At ff_cold each gate shows a negative input conductance with or without Cn, -0.087 mS on the
-package (about -11 kohm) and -0.24 mS without Cn (about -4 kohm). Cn reduces it by a factor of
+At ff_cold each gate shows a negative input conductance with or without Cn, -0.095 mS on the
+package (about -11 kohm) and -0.26 mS without Cn (about -4 kohm). Cn reduces it by a factor of
 about 3 but does not remove it. The balun drives each gate from its tank of about 130 ohm, which
 swamps a negative resistance of some kohm, so the loop through both capacitors stays far below
 unity in this topology. At the other corners Cn cuts the positive input conductance of each gate
@@ -222,24 +223,24 @@ driven in common mode (Middlebrook's general result from two injections), and th
 resistance at the two drains. In common mode the two cascode gates move together, each behind its
 2 kohm from vcas, so the loop now also passes through the gate holds and the divider.
 
-==========================================  =======  =======  =======
-Figure (make cmloop, extracted core)        tt       ss_cold  ff_cold
-==========================================  =======  =======  =======
-Loop gain at 10 MHz (dB)                    -43.0    -42.3    -41.4
-Largest loop gain (dB)                      -15.4    -14.5    -13.3
-at (GHz)                                    1.03     0.96     2.48
-Unity-gain crossings                        0        0        0
-Gain margin (dB)                            15.9     15.0     14.9
-Least drain common-mode resistance (ohm)    0.10     -1.28    -2.79
-at (GHz)                                    2.32     10.9     2.48
-==========================================  =======  =======  =======
+========================================  =====  =======  =======
+Figure (make cmloop, extracted core)      tt     ss_cold  ff_cold
+========================================  =====  =======  =======
+Loop gain at 10 MHz (dB)                  -43.2  -42.3    -41.6
+Largest loop gain (dB)                    -15.4  -14.5    -13.0
+at (GHz)                                  1.03   0.96     2.48
+Unity-gain crossings                      0      0        0
+Gain margin (dB)                          15.9   15.0     14.7
+Least drain common-mode resistance (ohm)  0.08   -1.21    -3.01
+at (GHz)                                  2.32   10.87    2.48
+========================================  =====  =======  =======
 
 The common-mode loop stays at least 13 dB below unity at every frequency and corner run, so it
 never crosses unity and has no phase margin to give. It rose to about +9 dB near 1 GHz, from the
 1 nH supply bond with the 20 pF supply decoupling, while the balun's tanks still returned to vdd,
 and the tanks now return to vss_in (see Design failures). The drain common-mode resistance falls
 to about zero at tt and is slightly negative at ss_cold (near 11 GHz) and at ff_cold, where its
-least value of -2.8 ohm lies in the band at 2.48 GHz. You must not load the drains in common mode
+least value of -3.0 ohm lies in the band at 2.48 GHz. You must not load the drains in common mode
 with a low-loss resonance near the carrier or near 11 GHz.
 
 Noise
@@ -295,35 +296,32 @@ The kit's nfet_01v8 and pfet_01v8 models hold up to 1.95 V across any two termin
 every device that carries RF (the core, the balun and the detector) within 1.95 V, or within the
 corner's supply where that is higher (1.98 V at ff_cold), from idle up to 3 dBm of output at every
 corner. The drains idle at vdd through the centre tap and swing above it, so near 3 dBm the
-cascodes M3 and M4 carry the most. Each cascode gate is fed from vcas through 2 kohm and held by 1.4 pF, and vcas
-sits at 0.85 of vdd, so x is highest at the high supply, where the drains swing highest.
+cascodes M3 and M4 carry the most. Each cascode gate is fed from vcas through 2 kohm and held by
+1.4 pF, and vcas sits at 0.88 of vdd, so x is highest at the high supply, where the drains swing
+highest.
 
-The p1db bench takes the peak of every terminal pair over the settled cycles of each drive level
-and names the device. The figures below come from ``signoff sim signoff/cacao_drive.toml p1db
---corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 3`` (run folder build/charac/p1db, extracted
-core). The stress at 3 dBm is the largest from idle up to 3 dBm of output, which the project rows
-stress and stress_ff hold. The absolute maximum input is the available input power at which the
-first device reaches the bound, interpolated between drive levels.
+The p1db bench takes the peak of every terminal pair (Vds, Vgs and Vgd) over the settled cycles of
+each drive level, on both sides, and names the device in its log. The stress up to 3 dBm is the
+largest from idle up to 3 dBm of output, which the project rows stress and stress_ff hold. The
+absolute maximum input is the available input power at which the first device reaches the bound,
+interpolated between drive levels.
 
-==============================================  ===========  ===========  ===========  ===========
-Figure (p1db bench, extracted core)             tt           ss_cold      ss_hot       ff_cold
-==============================================  ===========  ===========  ===========  ===========
-Bound (V)                                       1.95         1.95         1.95         1.98
-Stress up to 3 dBm output (V)                   1.795 (M3)   1.923 (M3)   1.844 (M3)   1.774 (xmcs)
-Input for 3 dBm output (dBm)                    -11.9        -12.5        -10.2        -14.2
-Stress at the 1 dB point (V)                    2.13 (M3)    2.21 (M3)    2.04 (M3)    2.00 (M3)
-Input 1 dB point (dBm)                          -7.5         -9.0         -7.2         -10.2
-Absolute maximum input (dBm)                    -10.3        -12.3        -9.1         -10.5
-==============================================  ===========  ===========  ===========  ===========
+.. include:: results.rst
+   :start-after: .. begin stress
+   :end-before: .. end stress
 
-The absolute maximum input of the IP is -12.3 dBm of available power, set by ss_cold. Every stress
-figure is Vds, and xmcs is the balun's common-source device, which carries the most at ff_cold up
-to -14 dBm of input. At the 1 dB point every corner is beyond the bound, by up to 0.26 V at
-ss_cold, so the 1 dB point itself lies outside the rated range. Note that at ss_cold the 3 dBm
-point lies only 0.2 dB below the absolute maximum input, so you should hold the input at or below
--12.3 dBm unless you know the corner. OP1dB, the top of the compression curve and every figure
-of the overdrive below rest on the device model outside its rated range.
-The bench reads Vds, Vgs and Vgd, and the drain-to-body junctions are not part of the bound.
+From idle up to 3 dBm of output the largest stress is Vds of M3 at tt, ss_cold and ss_hot and Vds
+of the balun's common-source device xmcs at ff_cold, with at least 0.067 V to spare (ss_cold). At
+the 1 dB point the cascodes are beyond 1.95 V at tt and ss_cold (by up to 0.18 V) and within it at
+ss_hot and ff_cold, so OP1dB and the top of the compression curve rest partly on the device model
+outside its rated range. The absolute maximum input of the IP is -12.0 dBm of available power, set
+by ss_cold, where 3 dBm of output needs -12.5 dBm. At ff_cold no level of the sweep, up to -9 dBm of
+input, reaches the bound of 1.98 V (1.950 V there). Hold the input at or below -12.0 dBm unless you know the
+corner.
+
+The pd header of the balun and the header of the vcas divider are switches with their gates at a
+rail, like the pd inverter. They see the supply as static CMOS does and are not part of the
+figure. The drain-to-body junctions are not part of the bound either.
 
 Mismatched load
 ~~~~~~~~~~~~~~~
@@ -371,16 +369,16 @@ for 40 ns with 1 ns ramps, then -20 dBm again for 200 ns. Recovery runs from the
 ramp until the output tone stays within 0.1 dB of its level before the overdrive. The bench
 records the cascode M3 alone, peak over the whole pulse with its ramps.
 
-==========================================  =======  =======  =======  =======
-Figure (make overdrive, extracted core)     tt       ss_cold  ss_hot   ff_cold
-==========================================  =======  =======  =======  =======
-Supply current at -20 dBm (mA)              12.1     11.2     11.5     13.3
-Supply current at +10 dBm (mA)              31.5     28.6     26.4     36.3
-Output at +10 dBm input (dBm)               11.1     10.5     9.8      11.6
-Vds of M3, peak at +10 dBm input (V)        3.84     3.60     3.06     4.73
-Vgd of M3, peak at +10 dBm input (V)        3.21     2.85     2.37     4.22
-Recovery after the drive falls (ns)         34       40       42       23
-==========================================  =======  =======  =======  =======
+=======================================  ====  =======  ======  =======
+Figure (make overdrive, extracted core)  tt    ss_cold  ss_hot  ff_cold
+=======================================  ====  =======  ======  =======
+Supply current at -20 dBm (mA)           12.2  11.2     11.5    13.6
+Supply current at +10 dBm (mA)           31.8  28.9     26.7    36.7
+Output at +10 dBm input (dBm)            11.2  10.7     10.0    11.7
+Vds of M3, peak at +10 dBm input (V)     3.86  3.65     3.11    4.73
+Vgd of M3, peak at +10 dBm input (V)     3.22  2.90     2.42    4.23
+Recovery after the drive falls (ns)      34    40       42      23
+=======================================  ====  =======  ======  =======
 
 The class-A pair draws more than twice its idle current when it is driven into saturation, and
 its output tone returns within 0.1 dB of its earlier level 23 to 42 ns after the drive falls. The
@@ -432,38 +430,22 @@ AM-PM are each taken against their own small-signal gain and phase, the transist
 run of the whole circuit. The project holds the compression error to 0.5 dB and the AM-PM error to
 3 degrees at both drives and every corner. No whole-circuit run enters the model.
 
-The model bench runs below were made on the schematic of every block, with the self-biased cascode
-core (``signoff sim`` with ``--schematic``, run folders build/run/final_tt, final_ss_cold,
-final_ss_hot and final_ff_cold). Compression and AM-PM are given as model / transistors. The
-last two rows give the errors of a model built from the fits instead of the tables, at the 1 dB
-point / at the 16QAM peak.
-
-=============================================  =============  =============  =============  =============
-Figure (model bench, schematic)                tt             ss_cold        ss_hot         ff_cold
-=============================================  =============  =============  =============  =============
-Gain error at the 3 dBm drive (dB)             0.061          0.017          0.016          0.062
-Model input 1 dB point (dBm)                   -8.89          -9.64          -7.14          -9.96
-Compression there (dB)                         1.00 / 1.09    1.00 / 1.07    1.00 / 1.03    1.00 / 1.08
-AM-PM there (degrees)                          -0.92 / -1.10  -1.07 / -1.13  -1.02 / -1.15  -1.97 / -2.29
-16QAM peak drive (dBm)                         -2.86          -4.52          -2.30          -3.54
-Compression there (dB)                         4.11 / 4.37    3.37 / 3.69    3.22 / 3.53    4.76 / 5.03
-AM-PM there (degrees)                          -2.10 / -2.56  -1.91 / -2.20  -1.94 / -2.42  -5.43 / -6.05
-Fitted model, compression error (dB)           0.06 / 0.22    0.04 / 0.37    0.00 / 0.40    0.06 / 0.16
-Fitted model, AM-PM error (degrees)            0.10 / 0.29    0.03 / 0.36    0.05 / 0.59    0.35 / 0.95
-=============================================  =============  =============  =============  =============
-
-At every corner and at both drives the model compresses less than the transistors (by 0.03 to
-0.09 dB at the 1 dB point and 0.27 to 0.32 dB at the 16QAM peak) and turns the phase less (by 0.06
-to 0.63 degrees). The chain sweep on the bench ground reads the compression of the blocks
-themselves, and on the package the compression is deeper. The linear composition cannot carry
-that share. The fits come closer at some drives only because their misfit of the sweep happens to
-offset this share, so the model uses the tables.
-
-The sign-off run's figures follow, as generated from its run folders.
+The sign-off run's figures follow, as generated from its run folders. Compression and AM-PM are
+given as model / transistors, and the two rows on the fits give the errors of a model built from
+the Rapp and Saleh fits instead of the tables, at the 1 dB point / at the 16QAM peak.
 
 .. include:: results.rst
    :start-after: .. begin model
    :end-before: .. end model
+
+At every corner and at both drives the model compresses less than the transistors (by 0.23 to
+0.31 dB at its 1 dB point and 0.35 to 0.42 dB at the 16QAM peak) and turns the phase less (by
+0.4 to 2.9 degrees). The chain sweep on the bench ground reads the compression of the blocks
+themselves, and on the package the compression is deeper, which the linear composition cannot
+carry. For the same reason the model's output 1 dB point lies 0.6 to 0.7 dB above the p1db
+bench's. The AM-PM error at the 16QAM peak at ff_cold (2.90 degrees) leaves the least margin to
+its limit of 3 degrees. The fits miss the AM-PM by more than the tables at most drives, so the
+model uses the tables.
 
 Note these limits before you use the model:
 
@@ -472,7 +454,7 @@ Note these limits before you use the model:
   effects or of signals much wider than the 2 MBaud signal below.
 * It answers only within the swept drive, up to +2.8 to +2.9 dBm of available input.
 * Its compression is that of the blocks on the bench ground. It falls short of the transistors'
-  on the package by about 0.3 dB at 3 to 5 dB of compression.
+  on the package by 0.2 to 0.4 dB between 1 and 2.5 dB of compression.
 * It gives no detector reading. The detector enters only as part of the output block's load.
 
 Modulation
@@ -498,22 +480,12 @@ Because the model compresses less and turns the phase less than the transistors 
 and the 16QAM peak, its regrowth is optimistic: the transistors will show a higher ACPR and EVM
 than the model's figures. To size the error, the model bench also moves the model's compression and
 AM-PM onto the whole circuit's at the three compared drives and runs the same signal again. In the
-runs of the table above (model figures, schematic) this raises the ACPR by 0.9 to 1.2 dB and the
-EVM by 0.75 to 0.85 points:
-
-=============================================  =====  =======  ======  =======
-Model figure (model bench, schematic)          tt     ss_cold  ss_hot  ff_cold
-=============================================  =====  =======  ======  =======
-ACPR at the output, worse side (dBc)           -32.8  -35.2    -35.9   -31.1
-ACPR, moved onto the whole circuit (dBc)       -31.9  -34.0    -34.7   -30.2
-EVM at the symbol centres (%)                  6.72   5.04     4.58    8.19
-EVM, moved onto the whole circuit (%)          7.47   5.86     5.35    9.05
-=============================================  =====  =======  ======  =======
-
-The moved figures rest on three whole-circuit points, so they give the direction and rough size
-of the error, not a transistor figure. With a peak-to-average ratio of 6.3 dB, the peaks of a
-3 dBm average output lie 3 to 5 dB into compression at every corner. You should back off the
-average output if your system needs a lower ACPR or EVM.
+sign-off run this raises the ACPR by 2.5 to 3.5 dB and the EVM by 1.7 to 1.9 points (the two
+"moved onto the whole circuit" rows of the table above). The moved figures rest on three
+whole-circuit points, so they give the direction and rough size of the error, not a transistor
+figure. With a peak-to-average ratio of 6.3 dB, the peaks of a 3 dBm average output lie about 2 to
+3 dB into compression at every corner. You should back off the average output if your system
+needs a lower ACPR or EVM.
 
 Detector
 --------

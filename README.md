@@ -16,29 +16,40 @@ rf_in ─┤├─┬── balun ═══ gate_p/gate_n ═══ driver_core 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/cacao_drive.toml` of this revision (SIGNOFF PASS), run by `.ci/run` on a clean clone, with driver_core simulated from its extracted layout (capacitance only) and the other blocks from the schematic. The IP sits on the package model below in every run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
+Every figure below comes from `signoff run signoff/cacao_drive.toml` of this revision (SIGNOFF PASS), with driver_core simulated from its extracted layout (capacitance only) and the other blocks from the schematic. The IP sits on the package model below in every run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Power gain at 2.44 GHz (dB) | at least 10 | 15.2 | 16.0 | 13.7 | 16.8 |
-| S12 at 2.44 GHz (dB) | at most -30 | -57.0 | -55.4 | -56.0 | -57.3 |
-| Output P1dB (dBm) | at least 3, ss | | 4.9 | 4.5 | |
-| mu, least from 0.1 to 10 GHz | at least 1 | 1.068 | 1.056 | 1.060 | 1.068 |
+| Power gain at 2.44 GHz (dB) | at least 10 | 15.0 | 15.7 | 13.5 | 17.7 |
+| S12 at 2.44 GHz (dB) | at most -30 | -57.6 | -56.0 | -56.7 | -57.0 |
+| Output P1dB (dBm) | at least 3, ss | | 5.6 | 5.2 | |
+| mu, least from 0.1 to 10 GHz | at least 1 | 1.068 | 1.058 | 1.061 | 1.068 |
 | mu with k = 0.5 between the ground wires | at least 1 | 1.068 | 1.068 | 1.068 | 1.068 |
 | Mismatch samples stable with 9 dB gain | at least 98 of 100, ss_cold | | 100 of 100 | | |
-| Supply power up to 3 dBm output (mW) | at most 45, tt | 23.6 | | | |
-| Tone gain in transient at -20 dBm (dB) | at least 10 | 15.1 | 16.0 | 13.7 | 16.8 |
-| Cn_eff/Cgd_eff, extracted core | 0.5 to 1.0 | 0.752 | 0.920 | 0.911 | 0.616 |
-| Output with no drive after power-up (dBm) | at most -60 | below -230 | below -230 | below -230 | below -230 |
-| Drain common mode with no drive (dBV) | at most -60 | below -243 | below -243 | -227 | below -243 |
-| Power-up time after pd falls (ns) | at most 1000 | 144 | 169 | 164 | 121 |
-| Model gain against transistors (dB) | at most 1 | 0.03 | 0.17 | 0.14 | 0.07 |
-| S11 over 2.40 to 2.48 GHz (dB), stretch | at most -10 | -27.7 | -31.0 | -19.4 | -19.4 |
-| PAE at 3 dBm output (%), stretch | at least 8, tt | 8.2 | 9.8 | 9.2 | 7.2 |
+| Supply power up to 3 dBm output (mW) | at most 45, tt | 23.7 | | | |
+| Tone gain in transient at -20 dBm (dB) | at least 10 | 15.0 | 15.7 | 13.5 | 17.6 |
+| Cn_eff/Cgd_eff, extracted core | 0.5 to 1.0 | 0.693 | 0.841 | 0.854 | 0.560 |
+| Output with no drive after power-up (dBm) | at most -60 | -202 | -191 | -191 | -190 |
+| Drain common mode with no drive (dBV) | at most -60 | -140 | -132 | -132 | -133 |
+| Power-up time after pd falls (ns) | at most 1000 | 129 | 207 | 211 | 284 |
+| Model gain against transistors (dB) | at most 1 | 0.08 | 0.08 | 0.08 | 0.05 |
+| S11 over 2.40 to 2.48 GHz (dB), stretch | at most -10 | -27.1 | -30.5 | -19.1 | -19.6 |
+| PAE at 3 dBm output (%), stretch | at least 8, tt | 8.2 | | | |
 
-The project adds rows of its own at every corner. The supply current with pd high is at most 2.4 nA against a limit of 10 uA, and the detector reading at 3 dBm output is 114 to 140 mV against at least 50 mV, rising with every drive level. The row with k = 0.5 is the package crossing that sets the loop gain through the grounds. The drawn core passes `signoff run signoff/driver_core.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match, and the neutralization row on the extracted core at every corner. The datasheet in doc/datasheet.rst gives the operating points, the crossings, the stability margins, the worth of the neutralizing capacitors and the device stress.
+The project adds rows of its own at every corner:
 
-"Below -230 dBm" means that the record after power-up holds no resolved signal at all. The measurement reports its floor of 1 pV then, which lies far under ngspice's voltage tolerance.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Largest voltage across two terminals of an RF device, idle to 3 dBm output (V) | at most 1.95, or 1.98 at ff_cold | 1.745 | 1.883 | 1.801 | 1.772 |
+| Model compression error at its input 1 dB point (dB) | at most 0.5 | 0.31 | 0.28 | 0.23 | 0.25 |
+| Model compression error at the 16QAM peak drive (dB) | at most 0.5 | 0.41 | 0.42 | 0.35 | 0.40 |
+| Model AM-PM error at its input 1 dB point (degrees) | at most 3 | 2.48 | 1.83 | 1.77 | 2.59 |
+| Model AM-PM error at the 16QAM peak drive (degrees) | at most 3 | 1.69 | 0.76 | 0.44 | 2.90 |
+| Supply current with pd high (nA) | at most 10000 | 1.7 | 0.1 | 3.8 | 0.7 |
+| Supply current with pd high under +5 dBm of drive (uA) | at most 10 | 0.42 | 0.005 | 0.69 | 0.11 |
+| Detector reading at 3 dBm output (mV) | at least 50 | 121 | 141 | 115 | 127 |
+
+The stress row keeps every device that carries RF (core, balun and detector) within the range in which the kit's MOS models hold, up to the rated output. The detector reading rises with every drive level at every corner, and the row with k = 0.5 is the package crossing that sets the loop gain through the grounds. The drawn core passes `signoff run signoff/driver_core.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match, and the neutralization row on the extracted core at every corner. The datasheet in doc/datasheet.rst gives the operating points, the device stress at the 1 dB point, into a 2:1 mismatch and under overdrive, the noise figure, the crossings, the stability margins and the worth of the neutralizing capacitors.
 
 ## Package
 
@@ -90,16 +101,20 @@ CI runs `.ci/run`, which calls `make test` and prints signoff/pending. On 8 core
 
 ## Open items
 
-signoff/pending lists what is not met yet, and CI prints it. Every row of the specification is met, the two stretch rows included, and both configurations end with SIGNOFF PASS. Two budgets of the plan stay open after three recorded attempts each (see Design failures): the window of 0.35 to 0.40 V for the internal node x, which holds at tt and ss_cold only (0.47 V at ss_hot and 0.32 V at ff_cold), and the 20 fF of drawn wiring on each internal node, where the drawn core carries about 74 fF.
+signoff/pending lists what is not met yet, and CI prints it. Every row of the specification is met, the two stretch rows included, and both configurations end with SIGNOFF PASS. Three items stay open:
+
+- the closed-loop output-power mode, which is not built yet;
+- the plan's first window of 0.35 to 0.40 V for the internal node x, which the IP now leaves by design, because x rides on the supply to keep the cascodes within the rated range (0.72 V at tt, 0.51 V at ss_cold, 0.56 V at ss_hot, 0.90 V at ff_cold);
+- the plan's 20 fF of drawn wiring on each internal node, where the drawn core carries 24.2 and 23.4 fF after four recorded attempts (see Design failures).
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block (balun, driver_core, bias, detector), the lumped passives and the top level |
-| layout/ | the klayout.db script that draws driver_core, and the script that draws its picture |
+| layout/ | the klayout.db script that draws driver_core, the script that sums the extracted wiring of each net, and the script that draws its picture |
 | benches/ | ngspice testbenches, one a measurement, the package fixture, the model's block benches in benches/model/, and the characterisation configuration |
-| cacao/ | the measurement package: Touchstone reading, mu and K, tone power, compression, settling, the post scripts of the benches, and the complex-envelope model with its bench command |
+| cacao/ | the measurement package: Touchstone reading, mu and K, tone power, compression, settling, device stress, noise, the post scripts of the benches, and the complex-envelope model with its bench command |
 | tests/ | unit tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
