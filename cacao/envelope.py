@@ -30,6 +30,18 @@ DEPTH_GRID_DB = 0.1
 DEPTH_START_DBM = -40.0
 
 
+def checked_drive(amplitude, limit, what):
+    """Drive amplitudes as an array, refused when negative or beyond the end of the sweep or table."""
+    amplitude = finite_array(amplitude, "drive amplitude", float, dimensions=None)
+    if np.any(amplitude < 0):
+        raise MeasurementError("a drive amplitude is negative")
+    largest = float(np.max(amplitude))
+    if largest > limit * (1 + AMPLITUDE_TOLERANCE):
+        raise MeasurementError(
+            f"drive amplitude {largest:.6g} V lies beyond the {what}, which ends at {limit:.6g} V")
+    return amplitude
+
+
 def rapp_gain_db(amplitude, a0, p):
     """AM-AM of the Rapp model in dB, 20 log10 |c(A)| = -(10/p) log10(1 + (A/A0)^(2p))."""
     amplitude = np.asarray(amplitude, dtype=float)
@@ -71,13 +83,7 @@ class Compression(NamedTuple):
         return bool(np.isinf(self.a0))
 
     def __call__(self, amplitude):
-        amplitude = finite_array(amplitude, "drive amplitude", float, dimensions=None)
-        if np.any(amplitude < 0):
-            raise MeasurementError("a drive amplitude is negative")
-        largest = float(np.max(amplitude))
-        if largest > self.limit * (1 + AMPLITUDE_TOLERANCE):
-            raise MeasurementError(
-                f"drive amplitude {largest:.6g} V lies beyond the sweep, which ends at {self.limit:.6g} V")
+        amplitude = checked_drive(amplitude, self.limit, "sweep")
         gain = 10 ** (rapp_gain_db(amplitude, self.a0, self.p) / 20)
         return (gain * np.exp(1j * saleh_phase(amplitude, self.alpha, self.beta)))[()]
 
@@ -252,13 +258,7 @@ class CompressionTable:
         self._phase = interpolate.PchipInterpolator(np.log(amplitude), phase, extrapolate=False)
 
     def __call__(self, amplitude):
-        amplitude = finite_array(amplitude, "drive amplitude", float, dimensions=None)
-        if np.any(amplitude < 0):
-            raise MeasurementError("a drive amplitude is negative")
-        largest = float(np.max(amplitude))
-        if largest > self.limit * (1 + AMPLITUDE_TOLERANCE):
-            raise MeasurementError(
-                f"drive amplitude {largest:.6g} V lies beyond the table, which ends at {self.limit:.6g} V")
+        amplitude = checked_drive(amplitude, self.limit, "table")
 
         # hold the lowest level below it and the top level within the tolerance
         logarithm = np.log(np.clip(amplitude, self.amplitude[0], self.limit))

@@ -1,8 +1,6 @@
 # Noise figure and output noise
 
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -131,25 +129,3 @@ def post_noise(folder):
     band_figures(read_ascii_raw(folder / "noise_band.raw"), figures)
     poly_figures(read_ascii_raw(folder / "noise_parts.raw"), figures)
     return figures
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    if not folder:
-        note("SIGNOFF_DIR is not set")
-        return 2
-    try:
-        figures = post_noise(Path(folder))
-    except MeasurementError as error:
-        note(f"noise: {error}")
-        return 1
-    for name, value in figures.values.items():
-        if not np.isfinite(value):
-            note(f"noise: {name} is {value}")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -442,8 +442,18 @@ def resolved(peak, what):
 
 QUIET_FLOOR_V = 1e-12
 
+def post_noise(folder, drive):
+    from .noise import post_noise as measure
+    return measure(folder)
+
+
+def post_vswr(folder, drive):
+    from .vswr import post_vswr as measure
+    return measure(folder, drive["SUPPLY_V"])
+
+
 BENCHES = {"sp": post_sp, "tran": post_tran, "p1db": post_p1db, "startup": post_startup,
-           "overdrive": post_overdrive}
+           "overdrive": post_overdrive, "noise": post_noise, "vswr": post_vswr}
 
 
 def main(arguments=None):

@@ -1,9 +1,5 @@
 # Device stress and spurious lines into a mismatched load
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from .errors import MeasurementError
@@ -68,35 +64,3 @@ def post_vswr(folder, supply_v, settle_s=SETTLE_S, cycles=CYCLES):
         figures.add("spur_dbc", 20 * np.log10(max(peak, 1e-15) / abs(fundamental)))
     figures.add("spur_mhz", frequency / 1e6)
     return figures
-
-
-def number(name):
-    text = os.environ.get(name, "").strip()
-    if not text:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasurementError(f"{name}={text!r} is not a number")
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    if not folder:
-        note("SIGNOFF_DIR is not set")
-        return 2
-    try:
-        figures = post_vswr(Path(folder), number("SIGNOFF_VDD"))
-    except MeasurementError as error:
-        note(f"vswr: {error}")
-        return 1
-    for name, value in figures.values.items():
-        if not np.isfinite(value):
-            note(f"vswr: {name} is {value}")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

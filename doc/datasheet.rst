@@ -251,16 +251,16 @@ the package, with driver_core extracted and the other blocks from their schemati
 load and pd pin resistors are noiseless, so the noise figure is the IP's own against a 50 ohm
 source at 290 K. The output density is the noise power per hertz delivered into the 50 ohm load.
 
-==================================================  =======  =======  =======  =======
-Figure (make noise, extracted core)                 tt       ss_cold  ss_hot   ff_cold
-==================================================  =======  =======  =======  =======
-Noise figure at 2.44 GHz (dB)                       7.46     6.36     8.70     6.35
-Output density at 2.44 GHz (dBm/Hz)                 -152.4   -153.1   -152.5   -151.4
-Output density, greatest 2.0 to 3.0 GHz (dBm/Hz)    -152.4   -152.4   -151.8   -150.9
-Output density, least 2.0 to 3.0 GHz (dBm/Hz)       -156.5   -157.9   -156.9   -156.4
-Poly resistors that make noise                      13 / 13  13 / 13  13 / 13  13 / 13
-Share of the output noise from poly (%)             20.3     19.6     18.6     20.1
-==================================================  =======  =======  =======  =======
+================================================  =======  =======  =======  =======
+Figure (make noise, extracted core)               tt       ss_cold  ss_hot   ff_cold
+================================================  =======  =======  =======  =======
+Noise figure at 2.44 GHz (dB)                     7.44     6.35     8.69     6.33
+Output density at 2.44 GHz (dBm/Hz)               -152.4   -153.1   -152.4   -151.1
+Output density, greatest 2.0 to 3.0 GHz (dBm/Hz)  -152.4   -152.4   -151.8   -150.7
+Output density, least 2.0 to 3.0 GHz (dBm/Hz)     -156.5   -157.9   -156.8   -156.2
+Poly resistors that make noise                    13 / 13  13 / 13  13 / 13  13 / 13
+Share of the output noise from poly (%)           20.3     19.6     18.7     20.2
+================================================  =======  =======  =======  =======
 
 The run is small signal, so these figures say nothing of the noise under drive, where the core
 compresses and the devices' noise is mixed by the carrier. Every poly resistor of the IP makes
@@ -327,39 +327,39 @@ Mismatched load
 ~~~~~~~~~~~~~~~
 
 ``make vswr`` runs the vswr bench at tt and ff_cold, each at eight phases of a 2:1 load
-(``signoff sim signoff/cacao_drive.toml vswr --corner tt,ff_cold --samples 0 -j 3 --at
+(``signoff sim signoff/cacao_drive.toml vswr --corner tt,ff_cold --samples 0 --at
 load_phase=0,45,...,315``, run folder build/charac/vswr, extracted core). The bench first finds the
-drive that gives 3 dBm into 50 ohm, -11.88 dBm at tt and -14.17 dBm at ff_cold, then replaces the
+drive that gives 3 dBm into 50 ohm, -11.92 dBm at tt and -14.41 dBm at ff_cold, then replaces the
 load with a series R, L and 1 pF that has a reflection of 1/3 at the given phase at 2.44 GHz, and
 reads the last 195 cycles of a 123 ns record. The stress is the largest voltage across two
 terminals of any device that carries RF, with the device named, and the spurious line is the
 largest line at rf_out off DC and off every harmonic of the carrier.
 
-======  ==============  =======  =============  =======  =======  =============  =======
-Phase   Load (ohm)      tt out   tt stress      tt spur  ff out   ff stress      ff spur
-======  ==============  =======  =============  =======  =======  =============  =======
-0       100.0           2.84     1.995 (M3)     -103     3.31     1.969 (M3)     -107
-45      69.5+36.8j      3.75     1.966 (M4)     -87      3.70     1.939 (M4)     -85
-90      40.0+30.0j      3.58     1.936 (M4)     -89      3.30     1.899 (M4)     -88
-135     28.1+14.9j      3.03     1.795 (M4)     -85      2.60     1.775 (xmcs)   -81
-180     25.0            1.93     1.589 (xmcs)   -91      1.66     1.776 (xmcs)   -99
-225     28.1-14.9j      1.19     1.590 (xmcs)   -97      1.32     1.776 (xmcs)   -97
-270     40.0-30.0j      1.12     1.667 (M3)     -97      1.58     1.775 (xmcs)   -97
-315     69.5-36.8j      1.72     1.828 (M3)     -94      2.36     1.814 (M3)     -99
-======  ==============  =======  =============  =======  =======  =============  =======
+=====  ==========  ======  ============  =======  ======  ============  =======
+Phase  Load (ohm)  tt out  tt stress     tt spur  ff out  ff stress     ff spur
+=====  ==========  ======  ============  =======  ======  ============  =======
+0      100.0       2.83    1.945 (M3)    -102     3.29    1.904 (M3)    -105
+45     69.5+36.8j  3.65    1.874 (M4)    -93      3.59    1.872 (M4)    -89
+90     40.0+30.0j  3.44    1.936 (M4)    -93      3.20    1.876 (M4)    -92
+135    28.1+14.9j  2.96    1.802 (M4)    -84      2.58    1.773 (xmcs)  -86
+180    25.0        1.95    1.589 (xmcs)  -90      1.68    1.774 (xmcs)  -94
+225    28.1-14.9j  1.20    1.589 (xmcs)  -98      1.33    1.774 (xmcs)  -98
+270    40.0-30.0j  1.12    1.621 (M3)    -97      1.58    1.773 (xmcs)  -98
+315    69.5-36.8j  1.72    1.780 (M3)    -97      2.35    1.772 (xmcs)  -100
+=====  ==========  ======  ============  =======  ======  ============  =======
 
 The output is the power delivered into the mismatched load (dBm), the stress is in volts with its
 device (Vds in every case), and the spurious line is in dBc against the carrier at rf_out. xmcs
 is the balun's common-source device.
 
-At tt the 2:1 load drives the core beyond the rated range at two phases: Vds of M3 reaches
-1.995 V into 100 ohm and Vds of M4 1.966 V at 45 degrees, against the bound of 1.95 V. At ff_cold
-the largest is 1.969 V into 100 ohm, 0.011 V under the bound of 1.98 V. A load above 50 ohm
-raises the drain swing for the same drive, so if your load can reach 2:1 on its high side, you must
-back the drive off from the 3 dBm point. No spurious line comes within 81 dBc of the carrier at any
-phase or corner, so the driver shows no sign of oscillation into the mismatch. These lines lie
-near the numerical floor of the record: most sit 200 MHz below the carrier or at the edge of its
-window skirt, and one at ff_cold lies at 75 GHz.
+Every device stays within the rated range into the 2:1 load at every phase at both corners. The
+least margin is at tt into 100 ohm, where Vds of M3 reaches 1.945 V against 1.95 V, and Vds of M4
+reaches 1.936 V at 90 degrees. At ff_cold the largest is 1.904 V into 100 ohm against 1.98 V. A
+load above 50 ohm raises the drain swing for the same drive, so if your load can go beyond 2:1 on
+its high side, you must back the drive off from the 3 dBm point. No spurious line comes within
+84 dBc of the carrier at any phase or corner, so the driver shows no sign of oscillation into the
+mismatch. These lines lie near the numerical floor of the record, most of them 200 MHz off the
+carrier or near its second harmonic.
 
 Overdrive
 ~~~~~~~~~
