@@ -120,11 +120,14 @@ the input. Its figures are averages over the last 8.5 ns of the 43.5 ns record.
    :start-after: .. begin operating
    :end-before: .. end operating
 
-vcas comes from a divider at 0.85 of vdd, and each cascode gate is fed from it through 2 kohm
+vcas comes from a divider at 0.88 of vdd, and each cascode gate is fed from it through 2 kohm
 and held by 1.4 pF. x therefore rides up with the supply and sits highest at ff_cold, where the
 drains swing highest, which keeps M3 and M4 within the kit's rated range (see Device stress). The
 plan's first headroom budget placed x between 0.35 and 0.40 V. That window is left by design and
 stays listed in signoff/pending. The op1db row holds at both ss corners with x at its lowest.
+At ff_cold x sits above vb_drv, so the cascode finger of the driver replica runs in triode and the
+pair runs somewhat above its 3.8 mA a side. A schematic run with vcas at 0.82 of vdd gave 4.03 mA
+there, and the supply current at ff_cold is 13.6 mA against 12.2 mA at tt (tran bench).
 
 Small-signal response
 ---------------------
@@ -507,10 +510,11 @@ Sigma                                                    3.51     3.52
 Largest sample, magnitude                                9.55     9.57
 =======================================================  =======  =======
 
-At tt the reading is 0.20 mV at -24.8 dBm of output, 20.5 mV at -4.9 dBm and 117 mV at 3.0 dBm
-(p1db bench). Three sigma of offset (10.5 mV) is therefore about 9 % of the reading at 3 dBm, and one
-sigma equals the reading near -13 dBm of output. To read low levels, you can take vdet - vdet_ref once with the IP
-running (pd low) and no drive at rf_in, and subtract it.
+At tt the reading is 0.19 mV at -25.0 dBm of output, 20.1 mV at -5.0 dBm and 121 mV at 3.0 dBm
+(p1db bench of the signoff run). Three sigma of offset (10.5 mV) is therefore about 9 % of the
+reading at 3 dBm, and one sigma equals the reading near -13 dBm of output. To read low levels,
+you can take vdet - vdet_ref once with the IP running (pd low) and no drive at rf_in, and subtract
+it.
 
 Power-down and start-up
 -----------------------
@@ -534,8 +538,8 @@ Supply current, pd high, +5 dBm input (uA)      0.42     0.005    0.69     0.11
 Peak at rf_out (mV)                             5.3      5.9      6.5      4.9
 ==============================================  =======  =======  =======  =======
 
-These figures come from ``signoff sim signoff/cacao_drive.toml pddrive --corner CORNER --samples 0
--j 3``, one run a corner. The row is met at every corner, by a factor of 14 or more. Before the
+These figures come from the pddrive bench of the signoff run. The row is met at every corner, by a
+factor of 14 or more. Before the
 header was added, the same drive drew 2.0 mA at tt (see "Supply current in power-down under
 drive" in Design failures). A peak of 4.9 to 6.5 mV still reaches rf_out in power-down, about -36
 to -34 dBm into 50 ohm if it were all carrier, so the IP attenuates the input by roughly 40 dB
@@ -550,29 +554,29 @@ The process, supply and temperature crossings come from the configuration benche
 The core bench holds no package, so the package crossings leave it out. Every bench ran, and no
 case misses a row of the specification or of the project.
 
-============================================  ======  =======  =======  =======  ======  ======  =====
-Case (make crossings, extracted core)         Gain    S12      mu       K        Cn      Tone    x
-============================================  ======  =======  =======  =======  ======  ======  =====
-tt                                            14.9    -57.7    1.068    21.86    0.691   14.9    0.68
-ss_cold                                       15.7    -56.0    1.058    19.58    0.839   15.7    0.47
-ss_hot                                        13.4    -56.7    1.061    27.85    0.852   13.4    0.52
-ff_cold                                       17.4    -57.1    1.068    13.14    0.558   17.4    0.85
-ss, 1.62 V, -40 C, R and C low                14.0    -56.6    1.068    18.35    0.586   14.0    0.47
-ff, 1.62 V, 85 C, R and C low                 11.3    -57.8    1.068    29.80    0.573   11.3    0.60
-ff, 1.98 V, -40 C, R and C high               19.3    -56.3    1.052    13.54    0.788   19.2    0.85
-tt, k = 0.5                                   15.0    -50.2    1.068    11.07    --      15.0    0.68
-tt, 1 nH RF grounds                           15.3    -49.2    1.032    8.29     --      15.3    0.68
-tt, k = 0.5 and 1 nH RF grounds               15.5    -42.5    1.068    4.42     --      --      --
-ss_cold, k = 0.5                              15.8    -47.9    1.068    9.55     --      15.8    0.47
-ss_cold, 1 nH RF grounds                      16.1    -47.3    1.024    7.44     --      16.1    0.47
-ss_cold, k = 0.5 and 1 nH RF grounds          16.4    -39.9    1.060    3.80     --      --      --
-ss_hot, k = 0.5                               13.5    -48.7    1.068    13.58    --      13.5    0.52
-ss_hot, 1 nH RF grounds                       13.8    -48.1    1.025    10.27    --      13.8    0.52
-ss_hot, k = 0.5 and 1 nH RF grounds           14.0    -40.7    1.063    5.39     --      --      --
-ff_cold, k = 0.5                              17.5    -50.7    1.068    6.69     --      17.4    0.85
-ff_cold, 1 nH RF grounds                      17.7    -48.6    1.041    5.38     --      17.6    0.85
-ff_cold, k = 0.5 and 1 nH RF grounds          17.9    -42.9    1.068    2.69     --      --      --
-============================================  ======  =======  =======  =======  ======  ======  =====
+=====================================  ====  =====  =====  =====  =====  ====  ====
+Case (make crossings, extracted core)  Gain  S12    mu     K      Cn     Tone  x
+=====================================  ====  =====  =====  =====  =====  ====  ====
+tt                                     15.0  -57.6  1.068  21.80  0.693  15.0  0.72
+ss_cold                                15.7  -56.0  1.058  19.50  0.841  15.7  0.51
+ss_hot                                 13.5  -56.7  1.061  27.71  0.854  13.5  0.56
+ff_cold                                17.7  -57.0  1.068  12.97  0.560  17.6  0.90
+ss, 1.62 V, -40 C, R and C low         14.0  -56.6  1.068  18.29  0.588  14.0  0.51
+ff, 1.62 V, 85 C, R and C low          11.4  -57.8  1.068  29.70  0.575  11.4  0.64
+ff, 1.98 V, -40 C, R and C high        19.5  -56.3  1.052  13.30  0.790  19.4  0.90
+tt, k = 0.5                            15.0  -50.2  1.068  11.03  --     15.0  0.72
+tt, 1 nH RF grounds                    15.3  -49.1  1.032  8.27   --     15.3  0.72
+tt, k = 0.5 and 1 nH RF grounds        15.5  -42.5  1.068  4.40   --     --    --
+ss_cold, k = 0.5                       15.8  -47.9  1.068  9.50   --     15.8  0.51
+ss_cold, 1 nH RF grounds               16.1  -47.3  1.024  7.41   --     16.1  0.51
+ss_cold, k = 0.5 and 1 nH RF grounds   16.4  -39.8  1.060  3.78   --     --    --
+ss_hot, k = 0.5                        13.6  -48.7  1.068  13.50  --     13.6  0.56
+ss_hot, 1 nH RF grounds                13.9  -48.1  1.025  10.22  --     13.9  0.56
+ss_hot, k = 0.5 and 1 nH RF grounds    14.1  -40.7  1.063  5.35   --     --    --
+ff_cold, k = 0.5                       17.7  -50.6  1.068  6.57   --     17.6  0.90
+ff_cold, 1 nH RF grounds               17.9  -48.6  1.041  5.31   --     17.9  0.90
+ff_cold, k = 0.5 and 1 nH RF grounds   18.1  -42.8  1.068  2.63   --     --    --
+=====================================  ====  =====  =====  =====  =====  ====  ====
 
 Gain and S12 (dB) are at 2.44 GHz, mu is the least from 0.1 to 10 GHz, K the least where the gain
 is above 0 dB, Cn is Cn_eff/Cgd_eff of the extracted core, and the tone gain (dB) and x (V) come
@@ -581,12 +585,30 @@ and 1 nH RF grounds come from the project row mu_coupled, which runs the sp benc
 of each case, so they hold both package crossings at once.
 
 The two package crossings together go beyond the ranges of the plan, and the IP stays
-unconditionally stable there, with K in band of 2.69 at ff_cold. The ff crossing at 1.62 V and
-85 C has the least gain (11.3 dB), and the ff crossing with high capacitors has the greatest
-(19.3 dB). The ratio Cn_eff/Cgd_eff spans 0.558 (ff_cold) to 0.852 (ss_hot) against its window of
-0.5 to 1.0, so the least margin is 0.058 at ff_cold. x follows vdd through the divider, from 0.47 V
-at 1.62 V and -40 C to 0.85 V at 1.98 V. The crossings run no p1db bench, so the stress rows are
-not checked at the three crossings of process, supply and temperature.
+unconditionally stable there, with K in band of 2.63 at ff_cold. The ff crossing at 1.62 V and
+85 C has the least gain (11.4 dB), and the ff crossing with high capacitors has the greatest
+(19.5 dB). The ratio Cn_eff/Cgd_eff spans 0.560 (ff_cold) to 0.854 (ss_hot) against its window of
+0.5 to 1.0, so the least margin is 0.060 at ff_cold. x follows vdd through the divider, from 0.51 V
+at 1.62 V and -40 C to 0.90 V at 1.98 V.
+
+The crossings of process, supply and temperature were also run through the p1db bench
+(``signoff sim benches/charac.toml p1db --corner ss_cold_lowrc,ff_hot_1v62,ff_cold_highrc
+--samples 0``, run folder build/charac/crossings_p1db, extracted core):
+
+==================================================  ===============  ============  ================
+Figure (p1db bench, extracted core)                 ss_cold_lowrc    ff_hot_1v62   ff_cold_highrc
+==================================================  ===============  ============  ================
+Output P1dB (dBm)                                   5.15             5.48          6.46
+Stress up to 3 dBm output (V)                       1.864            1.576         1.700
+Bound (V)                                           1.95             1.95          1.98
+Stress at the 1 dB point (V)                        2.029            1.745         1.969
+Input at which the first device reaches it (dBm)    -10.1            beyond sweep  -11.8
+==================================================  ===============  ============  ================
+
+ss_cold_lowrc is ss at 1.62 V and -40 C with R and C low, ff_hot_1v62 is ff at 1.62 V and 85 C
+with R and C low, and ff_cold_highrc is ff at 1.98 V and -40 C with R and C high.
+
+The stress bound holds at every crossing up to 3 dBm of output, and OP1dB stays above 3 dBm.
 
 Layout
 ------
