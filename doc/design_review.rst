@@ -313,7 +313,7 @@ mode, which is not built yet, and stand in the pending list.
        the model's compression rested on the model outside its range.
      - serious
      - Each cascode gate has its own node, fed from vcas by 2 kohm and held by 1.4 pF, and vcas
-       comes from a divider at 0.85 of vdd, so x rides up with the supply. The stress figure
+       comes from a divider at 0.88 of vdd, so x rides up with the supply. The stress figure
        counts every device that carries RF (core, balun, detector) and both sides.
      - rows stress and stress_ff (p1db bench, every corner); make vswr and make overdrive for the
        mismatched load and the overdrive
