@@ -24,7 +24,7 @@ def test_noise_figure_of_a_matched_resistor():
 
 
 def test_band_figures():
-    values = band("band.raw")
+    values = band("band.txt")
     print(f"band figures {values}")
     assert values["nf_db"] == pytest.approx(3.0103, abs=1e-4), "carrier point, not its neighbours"
     assert values["out_noise_carrier_dbm_hz"] == pytest.approx(-152.0, abs=1e-9)
@@ -33,7 +33,7 @@ def test_band_figures():
 
 
 def test_band_figures_reversed():
-    values = band("band_reversed.raw")
+    values = band("band_reversed.txt")
     print(f"reversed densities {values}")
     assert values["out_noise_carrier_dbm_hz"] == pytest.approx(-149.0, abs=1e-9)
     assert values["out_noise_max_dbm_hz"] == pytest.approx(-149.0, abs=1e-9)
@@ -42,7 +42,7 @@ def test_band_figures_reversed():
 
 def test_poly_share():
     figures = Figures()
-    poly_figures(read_ascii_raw(CASES / "parts.raw"), figures)
+    poly_figures(read_ascii_raw(CASES / "parts.txt"), figures)
     print(f"poly figures {figures.values}")
     assert figures.values["poly_share_pct"] == pytest.approx(25.0, abs=1e-9), "body and heads, not sub-parts"
     assert figures.values["poly_resistors"] == 3
@@ -50,10 +50,10 @@ def test_poly_share():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("band_short.raw", "short of"),
-    ("garbled.raw", "not a number"),
-    ("cut.raw", "values where"),
-    ("missing.raw", "not found"),
+    ("band_short.txt", "short of"),
+    ("garbled.txt", "not a number"),
+    ("cut.txt", "values where"),
+    ("missing.txt", "not found"),
 ])
 def test_bad_records_fail(name, message):
     print(f"{name} must fail")
@@ -64,4 +64,4 @@ def test_bad_records_fail(name, message):
 def test_no_poly_resistor_fails():
     print("a parts record without poly resistors must fail")
     with pytest.raises(MeasurementError, match="no poly resistor"):
-        poly_figures(read_ascii_raw(CASES / "no_poly.raw"), Figures())
+        poly_figures(read_ascii_raw(CASES / "no_poly.txt"), Figures())

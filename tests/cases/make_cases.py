@@ -357,11 +357,11 @@ def make_noise(folder):
     source = np.sqrt(4 * 1.380649e-23 * 290 * 50)
     output = np.sqrt(50 * 1e-3 * 10 ** (np.array([-150.0, -152.0, -149.0, -156.0]) / 10))
     inputs = np.array([2.0, 1.0, 3.0, 4.0]) * source
-    (target / "band.raw").write_text(raw_text(
+    (target / "band.txt").write_text(raw_text(
         {"frequency": frequency, "onoise_spectrum": output, "inoise_spectrum": inputs}))
-    (target / "band_reversed.raw").write_text(raw_text(
+    (target / "band_reversed.txt").write_text(raw_text(
         {"frequency": frequency, "onoise_spectrum": output[::-1], "inoise_spectrum": inputs}))
-    (target / "band_short.raw").write_text(raw_text(
+    (target / "band_short.txt").write_text(raw_text(
         {"frequency": frequency[:3], "onoise_spectrum": output[:3], "inoise_spectrum": inputs[:3]}))
 
     # three poly resistors, two of them carrying a quarter of the output noise power
@@ -374,14 +374,14 @@ def make_noise(folder):
              "onoise_r.xdut.xdetector.xrf.rbody": [0.0],
              "onoise_r.xdut.xdetector.xrf.rhead": [0.0],
              "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": [1.5e-9]}
-    (target / "parts.raw").write_text(raw_text(parts))
+    (target / "parts.txt").write_text(raw_text(parts))
     no_poly = {name: values for name, values in parts.items() if ".xr" not in name}
-    (target / "no_poly.raw").write_text(raw_text(no_poly))
+    (target / "no_poly.txt").write_text(raw_text(no_poly))
 
     # a value that is not a number, and a record cut short
     text = raw_text(parts)
-    (target / "garbled.raw").write_text(text.replace("2.000000000000000e-09", "2.0000e-0x", 1))
-    (target / "cut.raw").write_text(text[: text.rindex("\t")])
+    (target / "garbled.txt").write_text(text.replace("2.000000000000000e-09", "2.0000e-0x", 1))
+    (target / "cut.txt").write_text(text[: text.rindex("\t")])
 
 
 def main(arguments):
