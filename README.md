@@ -71,7 +71,7 @@ You need the machine's own tools on the PATH: ngspice 45, Magic, netgen and `sig
 | Command | What it does |
 |---|---|
 | `make layout` | draws driver_core into build/gds/driver_core.gds |
-| `make typical` | draws the core, runs the seven sign-off benches (sp, core, tran, startup, pddrive, p1db, model) at the typical corner in one `signoff sim` call and prints the results table |
+| `make typical` | draws the core, runs the seven sign-off benches (sp, core, tran, startup, pddrive, p1db, model) at the typical corner in one `signoff sim` call and prints the results table. It took 7 minutes 19 seconds on 8 cores on a clean clone, most of it in p1db |
 | `make test` | installs the Python packages, runs the unit tests (pytest), draws the core, then `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature, passive and package ranges |
 | `make worth` | gain, S12 and input capacitance with and without Cn, on the package and on an ideal ground, with the schematic core |
