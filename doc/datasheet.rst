@@ -145,10 +145,10 @@ The dashed line is the S21 of the model's linear part at tt, composed from the b
 and the package (see the model below). Each balun output is a tank: its 130 ohm load in parallel
 with a 2.3 pF MIM and a 2 nH lumped coil behind a 10 pF DC block, tuned near 2.44 GHz with a loaded
 Q near 4. The tanks return to vss_in, the balun's own ground. With the transformer they hold the
-gain above 0 dB only from 1.59 to 1.70 GHz up to 3.68 to 5.74 GHz over the corners, so the gain is
+gain above 0 dB only from 1.60 to 1.70 GHz up to 3.72 to 5.57 GHz over the corners, so the gain is
 below 0 dB under 1 GHz and above 6 GHz. The tanks detune with the MIM corner, so the gain peaks
-at 2.34 GHz at the ss corners and at 2.62 GHz at ff_cold, which costs 0.6 to 1.0 dB at 2.44 GHz
-(sp bench).
+at 2.34 GHz at the ss corners and at 2.60 GHz at ff_cold, which costs 0.6 to 0.8 dB at 2.44 GHz
+(sp bench of the signoff run).
 
 Neutralization
 --------------
@@ -213,8 +213,8 @@ so the sp post also gives K and mu over the frequencies where the gain is above 
    :start-after: .. begin stability
    :end-before: .. end stability
 
-In band, mu is least near 3.3 to 3.5 GHz at tt and the ss corners and at the low band edge at
-ff_cold, where abs(S22) is -2.3 to -2.8 dB (sp bench of the signoff run). The
+In band, mu is least at the low band edge (1.6 to 1.7 GHz) at tt, ss_cold and ff_cold and near
+3.4 GHz at ss_hot, and K is least between 3.2 and 3.7 GHz (sp bench of the signoff run). The
 stability_mc row runs 100 fixed-seed mismatch samples at ss_cold, and the mu_coupled row runs the
 sp bench with k = 0.5 between vss and each RF ground wire, the package crossing that sets the
 loop gain through the grounds.
