@@ -30,6 +30,16 @@ DEPTH_GRID_DB = 0.1
 DEPTH_START_DBM = -40.0
 
 
+def checked_levels(amplitude, what):
+    """Refuse too few levels, or amplitudes that are not positive and rising."""
+    if amplitude.size < LEAST_LEVELS:
+        raise MeasurementError(f"{what} of {amplitude.size} levels, at least {LEAST_LEVELS} needed")
+    if np.any(amplitude <= 0):
+        raise MeasurementError(f"a {what} amplitude is not positive")
+    if np.any(np.diff(amplitude) <= 0):
+        raise MeasurementError(f"{what} amplitudes must rise from level to level")
+
+
 def checked_drive(amplitude, limit, what):
     """Drive amplitudes as an array, refused when negative or beyond the end of the sweep or table."""
     amplitude = finite_array(amplitude, "drive amplitude", float, dimensions=None)
@@ -94,12 +104,7 @@ def checked_sweep(amplitude, transfer, small_levels):
     transfer = finite_array(transfer, "transfer", complex)
     if transfer.shape != amplitude.shape:
         raise MeasurementError(f"{transfer.size} transfers for {amplitude.size} drive amplitudes")
-    if amplitude.size < LEAST_LEVELS:
-        raise MeasurementError(f"{amplitude.size} drive levels, at least {LEAST_LEVELS} needed")
-    if np.any(amplitude <= 0):
-        raise MeasurementError("a drive amplitude is not positive")
-    if np.any(np.diff(amplitude) <= 0):
-        raise MeasurementError("drive amplitudes must rise from level to level")
+    checked_levels(amplitude, "drive")
     if np.any(transfer == 0):
         raise MeasurementError("a transfer is zero")
     small_levels = positive_count(small_levels, "small-signal levels")
@@ -241,12 +246,7 @@ class CompressionTable:
         if not amplitude.shape == gain_db.shape == phase.shape:
             raise MeasurementError(
                 f"table of {amplitude.size} amplitudes, {gain_db.size} gains and {phase.size} phases")
-        if amplitude.size < LEAST_LEVELS:
-            raise MeasurementError(f"table of {amplitude.size} levels, at least {LEAST_LEVELS} needed")
-        if np.any(amplitude <= 0):
-            raise MeasurementError("a table amplitude is not positive")
-        if np.any(np.diff(amplitude) <= 0):
-            raise MeasurementError("table amplitudes must rise from level to level")
+        checked_levels(amplitude, "table")
 
         self.amplitude = amplitude.copy()
         self.gain_db = gain_db.copy()

@@ -17,7 +17,7 @@ xmcs out_n g_cs vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=48 ad=27.84 as=27
 * With pd high a driven input still turns both devices on, through the
 * common-gate source and the common-source coupling MIM, so the header opens
 * the loads' only path to vdd.
-xmhead vdd_load pd vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4 $ 30 fingers of 10 um, a few tens of mV at 4 mA with pd low at 1.62 V
+xmhead vdd_load pd vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4 $ 30 fingers of 10 um, wide enough that it costs 0.06 dB of gain and 0.06 mA with pd low (sp bench at tt, ff_cold and ss_hot, schematic)
 
 * Equal tuned loads
 * The tank coils sit outside the block with the other lumped coils, from tank_p

@@ -455,7 +455,7 @@ Note these limits before you use the model:
 * It is memoryless. The bias lines, the cascode gate holds, the detector's hold capacitor and the
   supply decoupling have time constants that the model leaves out, so it says nothing of memory
   effects or of signals much wider than the 2 MBaud signal below.
-* It answers only within the swept drive, up to +2.8 to +2.9 dBm of available input.
+* It answers only within the swept drive, whose top level is +3 dBm of available input.
 * Its compression is that of the blocks on the bench ground. It falls short of the transistors'
   on the package by 0.2 to 0.4 dB between 1 and 2.5 dB of compression.
 * It gives no detector reading. The detector enters only as part of the output block's load.

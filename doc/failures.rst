@@ -649,8 +649,8 @@ The bench now spells out the constant, and the same target ran to its end.
 The core keeps the stress bound into 50 ohm up to 3 dBm, but not into every 2:1 load at the same
 drive. At tt, Vds of M3 reached 1.995 V into 100 ohm and Vds of M4 1.966 V at 45 degrees, against
 the bound of 1.95 V (``make vswr``, extracted core). At ff_cold the largest was 1.969 V against
-1.98 V. No row holds the mismatched load, so the design was not changed for it, and the datasheet
-tells the reader to back the drive off if the load can reach 2:1 on its high side.
+1.98 V. No row holds the mismatched load, but the divider was changed for it, as the last
+paragraph of this section records.
 
 The crossings script titled its table "on the schematic", although every case simulates the
 extracted driver_core, as the netlists in each case's run folder show (``make crossings``, run
@@ -664,3 +664,14 @@ leg was shortened again, to 21.5 um, for vcas at 0.88 of vdd. The p1db bench at 
 0``, extracted core) then gave a stress of 1.745, 1.883, 1.801 and 1.772 V, OP1dB of 5.60 and
 5.16 dBm at ss_cold and ss_hot and PAE at tt of 8.16 %, and the vswr bench at tt gave at most
 1.945 V, into 100 ohm.
+
+Bench and fault slips of the stress work
+----------------------------------------
+
+The noise bench first wrote its raw file right after the .noise run, and ngspice stopped with "no
+writable vector found", because the current plot after a noise analysis is the totals plot. The
+deck now selects the density plots (noise1 and noise3) before each write. The first whole run
+with vcas at 0.88 of vdd failed its cascode_bias fault, because a later edit of the xmpcas reason
+changed a context line of the patch, which then no longer applied. The patch was written again
+from the final bias block, applied to a copy and checked with the sp bench at the four corners
+(gain -50 to -54 dB, caught), and the signoff run of .ci/run caught it.
