@@ -20,7 +20,7 @@ xccasp cas_p vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pF, the gate fol
 xccasn cas_n vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ matches xccasp
 
 * cross-coupled neutralization, two units each on the diagonals of a quad
-xcn1a gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22.6 fF unit, two give Cn1 at 0.69 of Cgd_eff at tt with the drawn wiring (core bench, extracted)
+xcn1a gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22.6 fF unit, two give Cn1 at 0.81 of Cgd_eff at tt with the drawn wiring (core bench, extracted)
 xcn1b gate_p x_n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ second unit of Cn1
 xcn2a gate_n x_p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ matches Cn1
 xcn2b gate_n x_p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ second unit of Cn2

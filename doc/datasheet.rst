@@ -182,12 +182,16 @@ each gate to its own internal node, and Cn_eff is Cn1 plus the wiring from the g
 opposite node.
 
 Cn1 and Cn2 are two 3.2 um square MIM units each (about 45 fF per side at nominal capacitance),
-which gives Cn_eff/Cgd_eff = 0.69 at tt with the wiring of the stacked row. The kit computes a MIM as Ca(w + dw)(l + dw), so a small
-unit grows by about 18 % with high capacitors while Cgd falls about 3.5 % at ss. The greatest
-ratio is therefore at the ss corners and the least at ff_cold. The core bench measures it from an
-AC run of the extracted driver_core alone, with 60 ohm at each gate and the transformer at the
-drains, and the results table gives it against its window of 0.5 to 1.0. Mismatch moves the ratio
-by well under 1 %, because Cgd has no mismatch term in the kit.
+which gives Cn_eff/Cgd_eff = 0.81 at tt with the wiring of the stacked row. The kit computes a
+MIM as Ca(w + dw)(l + dw), so a small unit grows by about 18 % with high capacitors while Cgd
+falls about 3.5 % at ss. The greatest ratio is therefore at the ss corners (0.984 at ss_hot, 1.6 %
+inside the window) and the least at ff_cold (0.661). The core bench measures it from two AC runs
+of the extracted driver_core alone, injecting a current into x_p and then into x_n, with 60 ohm
+at each gate and each drain held at the corner's supply by a DC source, so that the drains are AC
+grounds. The results table gives the side farther from 0.75 against its window of 0.5 to 1.0.
+Mismatch moves the ratio by well under 1 %, because Cgd has no mismatch term in the kit. The
+wiring from each drain to its own gate (see the extraction table under Layout) is a path of its
+own from the output straight back to the input, and belongs to neither Cgd_eff nor Cn_eff.
 
 ``make worth`` runs the worth bench at each corner on the schematic core (``--schematic``),
 because it sets the Cn units to 1 aF by their schematic names. The schematic carries the drawn
@@ -659,19 +663,19 @@ k = 0.5 at ff_cold, below.
 ======================================================  ====  =====  =====  ======  =====  ====  ====
 Case (make crossings, extracted core)                   Gain  S12    mu     K       Cn     Tone  x   
 ======================================================  ====  =====  =====  ======  =====  ====  ====
-tt                                                      14.7  -52.7  1.068  21.23   0.692  14.7  0.71
-ss_cold                                                 15.5  -51.6  1.059  19.18   0.838  15.5  0.50
-ss_hot                                                  13.3  -52.5  1.062  26.79   0.851  13.3  0.55
-ff_cold                                                 16.8  -53.6  1.068  12.45   0.561  16.7  0.90
-ss, 1.62 V, -40 C, R and C low                          14.0  -53.2  1.068  16.31   0.585  14.0  0.50
+tt                                                      14.7  -52.7  1.068  21.23   0.810  14.7  0.71
+ss_cold                                                 15.5  -51.6  1.059  19.18   0.983  15.5  0.50
+ss_hot                                                  13.3  -52.5  1.062  26.79   0.984  13.3  0.55
+ff_cold                                                 16.8  -53.6  1.068  12.45   0.661  16.7  0.90
+ss, 1.62 V, -40 C, R and C low                          14.0  -53.2  1.068  16.31   0.715  14.0  0.50
 ss, 1.62 V, -40 C, R and C low, k = 0.5                 14.0  -47.3  1.068  8.55    --     --    --
 ss, 1.62 V, -40 C, R and C low, 1 pH supply             13.9  -42.6  1.061  4.84    --     --    --
 ss, 1.62 V, -40 C, R and C low, k = 0 and 1 pH supply   13.9  -75.7  1.052  387.37  --     --    --
-ff, 1.62 V, 85 C, R and C low                           11.0  -54.6  1.068  28.36   0.574  11.0  0.63
+ff, 1.62 V, 85 C, R and C low                           11.0  -54.6  1.068  28.36   0.661  11.0  0.63
 ff, 1.62 V, 85 C, R and C low, k = 0.5                  11.1  -48.7  1.068  15.51   --     --    --
 ff, 1.62 V, 85 C, R and C low, 1 pH supply              11.0  -44.1  1.064  9.29    --     --    --
 ff, 1.62 V, 85 C, R and C low, k = 0 and 1 pH supply    11.0  -73.8  1.053  453.81  --     --    --
-ff, 1.98 V, -40 C, R and C high                         18.5  -51.7  1.055  14.07   0.792  18.4  0.90
+ff, 1.98 V, -40 C, R and C high                         18.5  -51.7  1.055  14.07   0.909  18.4  0.90
 ff, 1.98 V, -40 C, R and C high, k = 0.5                18.6  -45.7  1.068  7.59    --     --    --
 ff, 1.98 V, -40 C, R and C high, 1 pH supply            18.8  -40.6  1.037  3.81    --     --    --
 ff, 1.98 V, -40 C, R and C high, k = 0 and 1 pH supply  18.3  -77.2  1.028  245.97  --     --    --
@@ -711,14 +715,16 @@ ff_cold, k = 0 and 1 nH RF grounds and 1 pH supply      16.5  -70.0  1.035  175.
 
 Gain and S12 (dB) are at 2.44 GHz, mu is the least from 0.1 to 10 GHz, K the least where the gain
 is above 0 dB, Cn is Cn_eff/Cgd_eff of the extracted core, and the tone gain (dB) and x (V) come
-from the tran bench. A dash marks a bench that the case did not run. The rows that join two
-package settings come from the project rows mu_coupled, mu_stiff_supply and mu_stiff_uncoupled,
-which run the sp bench at their own package on top of each case.
+from the tran bench. The Cn column comes from ``signoff sim benches/charac.toml core --samples 0``
+at each case on this revision, and the other columns from the last ``make crossings``. A dash
+marks a bench that the case did not run. The rows that join two package settings come from the
+project rows mu_coupled, mu_stiff_supply and mu_stiff_uncoupled, which run the sp bench at their
+own package on top of each case.
 
 The ff crossing at 1.62 V and 85 C has the least gain (11.0 dB), and the ff crossing with high
-capacitors has the greatest (18.5 dB). The ratio Cn_eff/Cgd_eff spans 0.561 (ff_cold) to 0.851
-(ss_hot) against its window of 0.5 to 1.0. x follows vdd through the divider, from 0.50 V at
-1.62 V and -40 C to 0.90 V at 1.98 V.
+capacitors has the greatest (18.5 dB). The ratio Cn_eff/Cgd_eff spans 0.661 (ff_cold and the ff
+crossing at 1.62 V and 85 C) to 0.984 (ss_hot) against its window of 0.5 to 1.0. x follows vdd
+through the divider, from 0.50 V at 1.62 V and -40 C to 0.90 V at 1.98 V.
 
 The same script sweeps the supply wire against the coupling of the ground wires at the four
 corners with the sp bench. Each cell gives the least mu from 0.1 to 10 GHz and S12 at 2.44 GHz
@@ -798,6 +804,7 @@ Figure (signoff extract, extracted core)        Value (fF)      Budget of the pl
 ==============================================  ==============  ============================
 gate_p to x_n, gate_n to x_p                    3.25, 3.68      at most 5
 gate_p to x_p, gate_n to x_n                    0.58, 0.82      counted in Cgd_eff
+drain_p to gate_p, drain_n to gate_n            1.66, 1.60
 x_p, x_n to every other net                     24.23, 23.42    at most 20, missed
 gate_p, gate_n to every other net               35.83, 35.40
 drain_p, drain_n to every other net             62.34, 63.57

@@ -20,15 +20,17 @@ and the README and the datasheet give its figures.
      - A Cn sized for a ratio of 0.85 at tt reaches 1.04 at ss with high capacitors, because the
        MIM unit grows 18.8 % while Cgd falls 3.5 %. Mismatch cannot show it.
      - serious
-     - Cn_eff/Cgd_eff set near 0.75 at tt from the kit's MIM expression for the drawn unit.
+     - Cn units sized from the kit's MIM expression for the drawn unit. The extracted core reads
+       Cn_eff/Cgd_eff of 0.81 at tt and 0.984 at ss_hot, 1.6 % inside the window.
      - spec:neutralization (core bench), every corner
    * - R2
      - Wiring from gate_p to x_n counted with Cgd instead of Cn moves the true ratio from 0.85
        to 0.99 at tt and 1.19 at ss.
      - serious
      - Gate-to-opposite-node wiring is part of Cn_eff, gate-to-own-node wiring part of Cgd_eff.
-       The core bench measures the ratio from currents, so both land on the right side.
-     - spec:neutralization; later on the extracted core
+       The core bench injects into each internal node with the drains held at AC ground, so both
+       land on the right side and drain-to-gate wiring on neither.
+     - spec:neutralization on the extracted core; pytest (test_core) on a passive stand-in
    * - R3
      - A tenfold Cn cannot fail spec:mu, because the balun drives each gate from about 60 ohm.
      - serious
@@ -371,9 +373,9 @@ mode, which is not built yet, and stand in the pending list.
 Stiff supply, replica, reference and supply step
 ------------------------------------------------
 
-Review runs on copies of the revision above found R47 to R53, and a reviewer who had no part in
-the revised plan found R54 to R57 by hand calculation and short trials. The fixes below were then
-built. The run that covers each row is named in its last column.
+Review runs on copies of the revision above found R47 to R53, and a reviewer who had no part in the
+revised plan found R54 to R57 by hand calculation and short trials. R58 was found in the core
+bench. The fixes below were then built. The run that covers each row is named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -474,3 +476,9 @@ built. The run that covers each row is named in its last column.
        step on their supply kicked the driver gates through the coupling MIMs (2.318 V at
        ss_cold before).
      - make supplystep, every corner (1.985 V at ff_cold, 14 mV inside the bound)
+   * - R58
+     - Swinging drains made the core bench count drain-to-gate wiring as Cgd_eff, reading the
+       ratio 15 % low (0.69 for 0.81 at tt).
+     - serious
+     - Drains held at the supply, and a known-answer test on a passive stand-in.
+     - spec:neutralization; pytest (test_core)

@@ -1015,3 +1015,20 @@ the model bench at ss_cold (``signoff sim signoff/cacao_drive.toml model --corne
 0.007 dB at the 1 dB point. The chain now runs 43.5 ns a level, which adds about 80 s a corner to
 the model bench.
 
+
+Neutralization ratio read with swinging drains
+----------------------------------------------
+
+The core bench injected into x_p and then into x_n with the transformer and 50 ohm at the drains,
+so each drain swung with its own x (3.7 times at tt, injecting into x_p). The extracted core
+carries 1.66 fF from drain_p to gate_p and 1.60 fF from drain_n to gate_n, and the two-injection
+solve, which assumes that a gate reaches only x_p and x_n, counted that wiring times the drain
+swing as Cgd_eff. The bench read 0.692, 0.838, 0.851 and 0.561 at tt, ss_cold, ss_hot and ff_cold,
+about 15 % below the ratio that the datasheet defines. On a passive stand-in with known ratios of
+0.80 and 0.60, and 3 to 4 fF from each drain to its gate, the old deck read 0.552 where the answer
+was 0.60, and 0.611 for a second stand-in whose answer was 0.90. The drains are now held at the
+corner's supply by DC sources, and the common gate feed is held at AC ground by 100 pF, because
+through it each gate reached the other and the stand-in read 0.804 for 0.80. The bench gives 0.810,
+0.983, 0.984 and 0.661 at the four corners (``signoff sim signoff/driver_core.toml core --samples
+0``, extracted core), and the stand-in cases stay as a unit test (test_core). The margin to 1.0 at
+the ss corners is 1.6 %, not the 15 % that the old figures showed.

@@ -27,7 +27,7 @@ Every figure below comes from `signoff run signoff/cacao_drive.toml` as `.ci/run
 | Mismatch samples stable with 9 dB gain | at least 98 of 100, ss_cold | | 100 of 100 | | |
 | Supply power up to 3 dBm output (mW) | at most 45, tt | 23.4 |  |  |  |
 | Tone gain in transient at -20 dBm (dB) | at least 10 | 14.7 | 15.5 | 13.3 | 16.7 |
-| Cn_eff/Cgd_eff, extracted core | 0.5 to 1.0 | 0.692 | 0.838 | 0.851 | 0.561 |
+| Cn_eff/Cgd_eff, extracted core | 0.5 to 1.0 | 0.810 | 0.983 | 0.984 | 0.661 |
 | Output with no drive after power-up (dBm) | at most -60 | -216 | -213 | -216 | -220 |
 | Drain common mode with no drive (dBV) | at most -60 | -135 | -130 | -131 | -142 |
 | Power-up time after pd falls (ns) | at most 1000 | 175 | 510 | 327 | 103 |
