@@ -48,7 +48,8 @@ vss       ground     driver core, bias and detector
 vss_in    ground     input coil, balun and the balun's bias decoupling
 vss_out   ground     transformer secondary and its tuning MIM
 iref      input      50 uA reference current, sunk by a diode-connected nfet
-pd        input      power down, active high, CMOS levels
+pd        input      power down, active high, CMOS levels (see the enable sequence under
+                     Power-down and start-up)
 vdet      output     detector level, for a high-impedance reader
 vdet_ref  output     detector reference level (the reading is vdet - vdet_ref)
 ========  =========  ===================================================================
@@ -261,7 +262,8 @@ oscillation would show in neither mu nor the output. ``make cmloop`` measures th
 loop of the driver in the whole circuit on the package at every corner, once broken in the gate
 lines and once in the drain lines, each with identical probes in both lines driven in common mode
 (Middlebrook's general result from two injections), and the drains' common-mode conductance from
-0.1 to 30 GHz (its curve is written to drain_conductance.txt in each run folder).
+0.1 to 30 GHz (its curve is written to drain_conductance.txt in each run folder). The bench leaves
+vdet and vdet_ref open, and the conductance counts the two drains together.
 
 ========================================  =====  =======  ======  =======
 Figure (make cmloop, extracted core)      tt     ss_cold  ss_hot  ff_cold
@@ -278,14 +280,16 @@ at (GHz)                                  11.4   11.6     11.1    11.4
 ========================================  =====  =======  ======  =======
 
 Neither loop crosses unity at any frequency or corner, so neither has a phase margin to give. The
-gate loop stays 17 dB or more below unity and peaks near 0.4 GHz. The drain loop peaks near 6.4
-GHz and leaves 6.2 dB of gain margin at ss_cold. The drains' common-mode conductance is positive
-through the band at every corner and dips slightly below zero only near 11 GHz at the ss corners
-(-0.46 mS at ss_cold), where the balun has no gain. You must not load the drains in common mode
-with a low-loss resonance near 11 GHz. Note that the drain loop by itself could not show the
-oscillation of the design without the tap network on a stiff supply, whose drain loop stayed
-below unity while the startup bench found the drains oscillating, so the conductance is the
-figure to watch (see "Stability with a stiff supply" in Design failures).
+gate loop stays 17 dB or more below unity and peaks near 0.4 GHz. The drain loop peaks near 6.4 GHz
+and leaves 6.2 dB of gain margin at ss_cold. With the detector outputs open, the drains'
+common-mode conductance is positive through the band at every corner and dips slightly below zero
+only near 11 GHz at the ss corners (-0.46 mS at ss_cold), where the balun has no gain. A reader's
+capacitance from vdet and vdet_ref to the board ground makes the conductance negative near 10 GHz
+at every corner. You must not load the drains in common mode with a low-loss resonance near 10 to
+11 GHz at any corner. Note that the drain loop by itself could not show the oscillation of the
+design without the tap network on a stiff supply, whose drain loop stayed below unity while the
+startup bench found the drains oscillating, so the conductance is the figure to watch (see
+"Stability with a stiff supply" in Design failures).
 
 Noise
 -----
@@ -373,8 +377,8 @@ ff_cold     above -9 dBm (1.760 V there)         6.3 dBm
 ==========  ===================================  ==================================
 
 The drive for 3 dBm output (-11.5, -12.2, -9.9 and -13.5 dBm in the model table below) and the
-1 dB point both lie within the sweep. You can therefore
-drive the IP to its 1 dB point at every corner without leaving the rated range into 50 ohm.
+1 dB point both lie within the sweep. You can therefore drive the IP to its 1 dB point at every
+corner without leaving the rated range into 50 ohm with pd low and the IP powered up.
 
 The pd header of the balun and the header of the vcas divider are switches with their gates at a
 rail, like the pd inverter. They see the supply as static CMOS does and are not part of the
@@ -630,11 +634,17 @@ the pd edge until the supply current stays within 2 % of its final value, and th
 rf_out and in the drain common mode over the last 400 ns. The tran and p1db benches start from the
 operating point with pd low, so the power-up transient belongs to this bench alone.
 
+Apply the input only after pd has been low for the power-up time in the results table, and
+remove it before pd rises. A driven input while pd is high or falling takes the balun's devices
+beyond the rated range.
+
 With pd high a driven input still turns the balun's two devices on, through the common-gate source
 and the coupling MIM of the common-source gate. A pfet header gated by pd therefore cuts the
 balun's loads off from vdd in power-down. The pddrive bench holds pd high through 1 kohm, drives
 rf_in with +5 dBm available from 50 ohm at 2.44 GHz into a 50 ohm load, and averages the supply
 current over the last 48 cycles of a 60 ns record. The project row pd_drive holds it to 10 uA.
+This +5 dBm takes the balun's devices beyond the rated range, so the bench's figures describe the
+supply current and the isolation in power-down, not a rating.
 
 ==============================================  =======  =======  =======  =======
 Figure (pddrive bench, extracted core)          tt       ss_cold  ss_hot   ff_cold
@@ -647,8 +657,10 @@ These figures come from the pddrive bench of the signoff run. The row is met at 
 factor of 2.8 or more, and about half of each figure is the bench's 1 Mohm beside the iref pin,
 which the reference at its compliance feeds (1.6 to 2.0 uA). Before the header was added, the
 same drive drew 2.0 mA at tt (see "Supply current in power-down under drive" in Design
-failures). A peak of 4.6 to 6.4 mV still reaches rf_out in power-down, about -37 to -34 dBm into
-50 ohm if it were all carrier, so the IP attenuates the input by roughly 40 dB when it is off.
+failures). A peak of 4.6 to 6.4 mV still reaches rf_out in power-down with vdet and vdet_ref
+open, about -37 to -34 dBm into 50 ohm if it were all carrier, so the IP attenuates the input by
+roughly 40 dB when it is off. A reader's capacitance from vdet and vdet_ref to the board ground
+raises the peak, mostly at the fourth and fifth harmonics of the input.
 
 Crossings
 ---------

@@ -375,7 +375,8 @@ Stiff supply, replica, reference and supply step
 
 Review runs on copies of the revision above found R47 to R53, and a reviewer who had no part in the
 revised plan found R54 to R57 by hand calculation and short trials. R58 was found in the core
-bench. The fixes below were then built. The run that covers each row is named in its last column.
+bench, and R59 in whole-circuit trials with a pd edge under drive. The fixes below were then built.
+The run that covers each row is named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -482,3 +483,9 @@ bench. The fixes below were then built. The run that covers each row is named in
      - serious
      - Drains held at the supply, and a known-answer test on a passive stand-in.
      - spec:neutralization; pytest (test_core)
+   * - R59
+     - A tone at rf_in while pd is high or falling takes the balun's devices beyond the rated
+       range, and no bench combines drive with a pd edge.
+     - serious
+     - The datasheet gives an enable sequence.
+     - none, a usage rule

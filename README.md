@@ -103,7 +103,7 @@ CI runs `.ci/run`, which makes the virtual environment, calls `make test` and pr
 | vss_in | ground | return of the input coil and the balun, and of the balun's bias decoupling |
 | vss_out | ground | return of the transformer secondary and its tuning MIM |
 | iref | input | 50 uA reference current, sunk by a diode-connected nfet |
-| pd | input | power down, active high, CMOS levels |
+| pd | input | power down, active high, CMOS levels. Follow the enable sequence under "Power-down and start-up" in the datasheet |
 | vdet | output | detector level, for a high-impedance reader |
 | vdet_ref | output | detector reference level. The reading is vdet - vdet_ref |
 
