@@ -16,7 +16,7 @@ rf_in ─┤├─┬── balun ═══ gate_p/gate_n ═══ driver_core 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/cacao_drive.toml` as `.ci/run` ran it on a clean clone with an empty HOME (SIGNOFF PASS, twice with identical figures), with driver_core simulated from its extracted layout (capacitance only) and the other blocks from the schematic. The IP sits on the package model below in every run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
+Every figure below comes from `signoff run signoff/cacao_drive.toml` as `.ci/run` ran it on a clean clone with an empty HOME (SIGNOFF PASS), with driver_core simulated from its extracted layout (capacitance only) and the other blocks from the schematic. The IP sits on the package model below in every run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ You need the machine's own tools on the PATH: ngspice 45, Magic, netgen and `sig
 | `make noise` | noise figure at 2.44 GHz and output noise density from 2.0 to 3.0 GHz, small signal, every corner |
 | `make plots` | draws the datasheet's pictures (S-parameters, compression, 16QAM spectrum, detector reading, layout) and writes its tables, doc/results.rst, from the last `signoff run` |
 
-CI runs `.ci/run`, which makes the virtual environment, calls `make test` and prints signoff/pending. On 8 cores `.ci/run` took 27 minutes 31 seconds of wall time (99 CPU minutes) on a clean clone with an empty HOME, with nothing else running: the whole `signoff run signoff/cacao_drive.toml` spends 12 minutes on its rows, most of them in the p1db and model benches, and 14.5 minutes on its planted faults, and `signoff run signoff/driver_core.toml` takes under a minute. That run gave the same values.csv as the one that the tables come from. The characterisation targets are kept out of CI, and their results are recorded in the datasheet.
+CI runs `.ci/run`, which makes the virtual environment, calls `make test` and prints signoff/pending. On 8 cores `.ci/run` took 46 minutes 11 seconds of wall time on a clean clone of this revision with an empty HOME, with nothing else running: the whole `signoff run signoff/cacao_drive.toml` spent 23 minutes on its rows, of which each p1db run took 8 to 10 minutes, and 22 minutes on its planted faults, and `signoff run signoff/driver_core.toml` took under a minute. The previous revision, whose long benches are the same, took 27 minutes 31 seconds (99 CPU minutes) in the same way, and the tables that it gave differ from this run's only in the Cn_eff/Cgd_eff row. The characterisation targets are kept out of CI, and their results are recorded in the datasheet.
 
 ## Ports
 
