@@ -1030,5 +1030,8 @@ was 0.60, and 0.611 for a second stand-in whose answer was 0.90. The drains are 
 corner's supply by DC sources, and the common gate feed is held at AC ground by 100 pF, because
 through it each gate reached the other and the stand-in read 0.804 for 0.80. The bench gives 0.810,
 0.983, 0.984 and 0.661 at the four corners (``signoff sim signoff/driver_core.toml core --samples
-0``, extracted core), and the stand-in cases stay as a unit test (test_core). The margin to 1.0 at
-the ss corners is 1.6 %, not the 15 % that the old figures showed.
+0``, extracted core), and the stand-in cases stay as a unit test (test_core). A first guard against
+a node name missing from the core refused an internal node above 10 kohm, and missed, because
+ngspice gives a node that holds nothing but the injection 1 ohm in an AC run. The bench now prints
+no ratio when an injection moves no gate. The margin to 1.0 at the ss corners is 1.6 %, not the
+15 % that the old figures showed.
